@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# Makefile    Builds netlists, logic models and benches
+# ----------------------------------------------------------------------------
+
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+BUILD      := build
+CELLS      := bias_npn xo_pierce xo_alc xo_slicer cl1_switch dac_array integrator comparator
+NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+# ============================================================================
+# Top targets
+# ============================================================================
+
+.PHONY: all netlists cosim synth setup test whole long clean
+all: netlists cosim synth
+
+setup:
+	python3 -m pip install -q -r requirements.txt
+
+test: all setup
+	python3 -m pytest -q tests
+
+# whole circuit at typical, crystal at its steady amplitude
+whole: all
+	signoff sim benches/long.toml tcxo_short --corner tt
+
+# benches too long for CI, each at typical
+LONG_BENCHES := modulator tcxo_short tcxo_long
+long: all
+	@mkdir -p $(BUILD)/long
+	for bench in $(LONG_BENCHES); do \
+	    signoff sim benches/long.toml $$bench --corner tt | tee $(BUILD)/long/$$bench.tt.log; \
+	done
+
+netlists: $(NETLISTS)
+
+cosim: $(BUILD)/cosim/tcxo_ctrl_cosim.so
+
+synth: $(BUILD)/synth/tcxo_ctrl.spice
+
+# ============================================================================
+# Schematics to SPICE
+# ============================================================================
+
+# xschem needs its ~/.xschem folder, and parallel runs keep undo in memory.
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set netlist_dir $(abspath $(@D))' \
+	    -o $(abspath $(@D)) $(notdir $<)
+	@test -s $@
+
+# ============================================================================
+# Logic for ngspice's d_cosim
+# ============================================================================
+
+# vlnggen names the library after the first .v file it is given.
+$(BUILD)/cosim/%.so: benches/cosim/%.sv rtl/tcxo_ctrl.sv
+	@mkdir -p $(@D)
+	rm -rf $(BUILD)/cosim/$*_obj_dir
+	cp $< $(BUILD)/cosim/$*.v
+	cd $(BUILD)/cosim && ngspice vlnggen $*.v $(abspath rtl/tcxo_ctrl.sv) > $*.log 2>&1
+	@test -s $@ || (tail -20 $(BUILD)/cosim/$*.log; false)
+	grep -q 'VL_DATA(16,timing,9,0)' $(BUILD)/cosim/$*_obj_dir/outputs.h
+	test "$$(grep -o 'VL_DATA([0-9]*,[a-z]*' $(BUILD)/cosim/$*_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "timing steer "
+
+# ============================================================================
+# Logic as sg13g2 cells at transistor level
+# ============================================================================
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+# abc hangs where TMPDIR is long or TERM is unset.
+$(BUILD)/synth/tcxo_ctrl.v: rtl/tcxo_ctrl.sv flow/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp TERM=xterm yosys -q -l $(BUILD)/synth/yosys.log -c flow/synth.tcl -- $@
+
+$(BUILD)/synth/tcxo_ctrl.spice: $(BUILD)/synth/tcxo_ctrl.v flow/netlist_to_spice.py
+	python3 flow/netlist_to_spice.py $< $(STDCELL_SPICE) $@
+
+clean:
+	rm -rf $(BUILD)

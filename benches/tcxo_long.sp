@@ -1,0 +1,8 @@
+Elmtick tcxo_long bench
+* ----------------------------------------------------------------------------
+* tcxo_long.sp    Whole circuit with the crystal, 256 modulator clocks
+* ----------------------------------------------------------------------------
+
+.param clocks = 256
+
+.include $ROOT/benches/include/tcxo_whole.spice

@@ -1,0 +1,81 @@
+# Elmtick design notes
+
+Each failure met while designing is kept here with its cause and fix.
+
+## 1. Logic in d_cosim
+
+**Icarus under d_cosim hangs at the first clock edge.** A flop on the falling edge of a clock whose rising edge drives other flops stopped ngspice at the first rising edge after reset, in a module of three lines as in the full control logic. The same module ran in plain Icarus. Fix: the benches run the RTL in Verilator through ngspice's vlnggen.
+
+**Verilator ports wider than 32 bits are garbled.** The shim of vlnggen tests each bit with a 32-bit integer shift, so bits 32 and above of a 36-bit output came out wrong. Fix: the wrapper has one 26-bit input and two outputs of 10 and 26 bits. Verilator's header orders them by size, and the Makefile checks that order before a bench uses it.
+
+**Two Verilator libraries in one ngspice run crash it.** Both libraries define the same class names, and the second instance faulted on loading. Fix: one library, as above.
+
+## 2. Benches
+
+**ngspice keeps no vector for a `.meas` card.** Figures that the control section combines are measured there with `meas`, after the transient.
+
+**The cost of a time point.** The kit's PSP model costs about 11 us for each device evaluation here, and a modulator time point takes about 4.5 Newton iterations, so 330 devices cost about 20 ms for each time point (bias, DAC and 39 buffer cells, with stand-ins for the integrator and comparator, at tt). A pulse clock with 20 ns edges adds two breakpoints at each edge and costs about 36 time points for each XO period, against 22 for a digital clock at the logic's input. Fix: the modulator bench clocks the logic model from a digital source. The analog blocks still see every logic output through an sg13g2 buffer with its real edges.
+
+## 3. Bias cell and DAC
+
+**Wide single-finger groups carried too little current.** The model's narrow-width shift let a 64 um PMOS drawn as one finger carry about 3 unit currents instead of 16. Fix: each binary group is one device of k unit-width fingers (ng = k), never a copy with m.
+
+**Long NMOS leak at ff_hot.** Low-threshold long NMOS devices leak nanoamps at zero gate voltage when hot, and NMOS start-up kicks took 2.9 nA from the mirrors. Fix: the kicks are PMOS, and an NMOS serves only as the leakage pull-down of the start node.
+
+**A MOS capacitor leaked into IB_N.** A 400 um2 PMOS capacitor with 1.2 V across it leaked about 100 nA. Fix: the loop capacitor is a cap_cmim.
+
+**Gate leakage of the DAC loads the gate lines.** The DAC's gates draw 8 to 15 % of a one-unit reference through tunnelling, so sources and sinks disagreed. Fix: the PTAT mirror itself is the IA_P line, and the IA_N and IB_P references run at four units. The Ib sources still run 2.2 % (tt) to 4.3 % (ff_hot) below the sinks, which is common-mode current into the integrator and DUMP.
+
+**The VBE/R loop oscillated.** A long mirror put a pole near the loop's crossover. Fix: 5 um mirror length, a 15 pF dominant pole on IB_N and Q3 at 1.5 nA.
+
+**A second zero-current state.** Leakage of M18 held VBE_GATE just below VDD with the loop off. Fix: Q3's collector load is fed from the PTAT line.
+
+**The operating point failed at ss_cold.** Cascoded diode references, an inverter start-up in the VBE loop and gate leakage comparable to a 0.4 nA collector bias each stopped it. Fix: plain diode references, no inverter start-up, Q3 at 1.5 nA.
+
+**Timestep too small on the supply ramps.** Self-heating of the npn13G2 gave a NaN near zero current, and Q3 saturated deeply. Fix: selft = 0 on the bipolars (their power is picowatts), gear with reltol = 1e-4 for the ramps, and a weaker kick.
+
+**The start node followed the supply.** At ss_cold the START node coupled up with VDD during the ramp and the kick never fired. Fix: 216 fF cap_cmim from START to VSS.
+
+**The start-up circuit is needed at ss_cold.** Without it the 1 s ramp fails at ss_cold. At tt and ff_hot PMOS leakage starts the core by itself, and the 1 ms ramp fails at tt without it. The bench therefore runs both ramps at every corner and reports the worse.
+
+## 4. Integrator and comparator
+
+**NMOS mirror ratios were twice too large.** Narrow-width effects and DIBL at nanoamps gave a 134 nA tail instead of 60 nA. Fix: 1 um unit fingers, finger counts set at tt.
+
+**DC gain of 64 to 68 dB.** The lv NMOS Early voltage is only 1 to 2 V at nanoamps, even at 8 um length. Fix: gain-boosted NMOS cascodes and 3 um PMOS cascodes, now 78.7 dB or more.
+
+**The booster starved the sink at ff_hot.** It set the sink's drain-source voltage to 80 mV, for 70.5 dB and a weak common-mode loop. Fix: a 0.15/40 um booster input device, whose higher gate-source voltage lifts the sink.
+
+**The switched-capacitor CMFB started uncharged.** From an operating point with RST low, the output common mode sat 0.36 V low for several clocks. Fix: RST drives the outputs to VCM and the CMFB node to its reference, the sense and refresh capacitors are equal so the error halves each clock, and the logic holds RST and PH1 high while it is in reset.
+
+**C_INT could gather common-mode charge.** Fix: in PH1 both C_INT are disconnected and joined in a ring with one node at VCM, which keeps only their differential charge, and the summing nodes are switched to VCM. With 17 pA and 170 pA of common-mode current into both inputs for 260 clocks, the input common mode at the end of PH2 moved by -0.57 mV and +1.47 mV between clocks 131 and 259 (``benches/integrator_cm.sp`` at tt).
+
+**Gate tunnelling of the CMFB switches at ff_hot.** 74 pA for each switch held the output common mode 46 mV low. Fix: minimum NMOS-only switches on that node and 1 pF capacitors.
+
+**VCM sagged during RST at ff_hot.** The OTA's common-mode mismatch flowed into the VCM buffer. Fix: the buffer's tail is doubled to about 25 nA, which also takes the DAC's DUMP mismatch.
+
+**The latch reset Q at the falling CLK edge.** Fix: a set-reset NAND latch gated by CLK.
+
+**Wrong or metastable decisions in ngspice.** The simulator held the latch at its balance point or flipped it, as gear damps the growth and trap rings at large steps. Fix: starved tails and 50 fF on the first stage and latch outputs. Decisions are trusted only with gear and trtol = 1, or with steps of 5 ns or less while CLK is high. The modulator bench runs gear. The whole-circuit benches must run trap for the crystal, so their decisions carry this risk.
+
+## 5. Oscillator
+
+**Long sg13_lv NMOS have a low threshold.** At 1 um or more, VGS is about 0.2 V at 200 nA, so X2 bottomed out. Fix: the amplifier is 0.45/0.13 um, whose higher threshold holds X1 near 0.3 V at tt.
+
+**Current density depends on finger width.** Mirror ratios were off by 2 to 3 times. Fix: every ratio is built from equal fingers with ng.
+
+**Gigaohm MOS bias resistors failed.** Their resistance spread 3000 times over the corners, leakage moved the detector bias, and the operating point failed at ss_cold. Fix: the ALC detector and the slicer compare X1 with VREP directly, so both cells have a VREP port that the plan did not give them.
+
+**A source-stepped operating point loses crystal amplitude.** After it, the trap transient lost about 10 % of amplitude each millisecond, a numerical artefact. Fix: itl1 = 1000 with .ic or .nodeset, and the log is checked for source stepping.
+
+**The ALC latched at full bias.** At a fixed motional current the gate amplitude falls as gm rises (through C0), so a steep ALC ran away with X2 clipped. Fix: a gentle steal mirror (20 times, reference ratio 1.3) keeps the loop's slope below 1.
+
+**Gate tunnelling into X1.** An 8/0.3 um C_LX switch leaked 0.3 nA (tt) to 3 nA (ff_hot) into X1, VREP fell below X1's mean and rneg1 fell to 1.08 at ff_hot. Fix: a 2/0.13 um switch. Its on-resistance is 296 kOhm at ss_cold, far above the plan's 3 kOhm, and that loss is inside the rneg1 figure.
+
+**The ALC leaked at zero amplitude at ff_hot.** The steal device cut IBIAS_XO. Fix: stacked diode and steal devices.
+
+**Slicer edges broke the transient.** Capacitive positive feedback and fast starved edges made trap ring into 'timestep too small', and drain kicks on IBIAS_SL upset the bias cell. Fix: no feedback capacitor, and the mirror gates isolated by rppd and capacitors.
+
+**Trap damping.** xmu = 0.49 damps the crystal at 130/s against the ESR's 3/s, so crystal benches run pure trap.
+
+**Timestep too small in the bias cell's npn.** In the whole-circuit transients, with the slicer switching, the npn13G2 of the PTAT core stopped trap runs at random times (166.5 us in one power run at tt, reproducible). Gear, rshunt = 1e13 and a 216 fF capacitor on VBE1 did not help. Fix: gmin = 1e-15 for every bench, in the configuration's spice options.
