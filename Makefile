@@ -25,7 +25,7 @@ whole: all
 	signoff sim benches/long.toml tcxo_short --corner tt
 
 # benches too long for CI, each at typical
-LONG_BENCHES := modulator tcxo_short tcxo_long
+LONG_BENCHES := modulator power tcxo_short tcxo_long
 long: all
 	@mkdir -p $(BUILD)/long
 	for bench in $(LONG_BENCHES); do \

@@ -7,11 +7,11 @@ Elmtick dc_step bench
 .include $ROOT/benches/include/cl1_cosim.spice
 
 .param tclk    = {1/32768}
-.param istart  = 146n
+.param istart  = 151n
 .param vfilt0  = 0.265
-.param x1_ic   = 0.297
-.param x2_ic   = 0.297
-.param vrep_ic = 0.297
+.param x1_ic   = 0.284
+.param x2_ic   = 0.279
+.param vrep_ic = 0.294
 .param trel    = 1
 .param periods = 456
 
@@ -71,16 +71,18 @@ rpat pat_src d_dsm 1k
 * Start state
 * ============================================================================
 
+* First guesses are the state at a motional current peak at tt, so X1 and X2
+* start on their swing and not at the mean.
 .control
 set vfilt_node      = xalc.vfilt
 set start_x1_node   = x1
 set start_x2_node   = x2
 set start_vrep_node = vrep
-set start_current   = 146n
+set start_current   = 151n
 set start_vfilt     = 0.265
-set start_x1        = 0.297
-set start_x2        = 0.297
-set start_vrep      = 0.297
+set start_x1        = 0.284
+set start_x2        = 0.279
+set start_vrep      = 0.294
 set start_periods   = 24
 set start_trials    = 4
 .endc
@@ -112,6 +114,8 @@ set threshold_s = "$&threshold"
 
 let worst_adjacent = 0
 let worst_settled  = 0
+let last_toggle    = 0
+let toggle         = 0
 let edge = 1
 dowhile edge <= 9
   let half = floor((edge + 1)/2)
@@ -120,6 +124,16 @@ dowhile edge <= 9
   else
     meas tran toggle when v(cl1a_on)=$threshold_s fall=$&half
   end
+  * A failed meas keeps its old time, and a transient stopped early leaves
+  * the last toggles unmeasured, so a toggle that does not move on fails.
+  if toggle <= last_toggle
+    let worst_adjacent = 1000
+    let worst_settled  = 1000
+    echo "toggle $&edge not found"
+    let edge = edge + 1
+    continue
+  end
+  let last_toggle = toggle
   let b0 = toggle - tclk
   let a0 = toggle + tclk
   let a1 = toggle + 2*tclk

@@ -168,6 +168,14 @@ meas tran ib_snk avg i(v.xunits.vsnk_ib) from=$tfrom_s to=$tto_s
 meas tran bit_avg avg v(bit) from=$tfrom_s to=$tto_s
 meas tran vdd_avg avg v(vdd) from=$tfrom_s to=$tto_s
 
+* meas clips its window to the data, so a transient that stopped early
+* must leave the figures unset
+let tlast = time[length(time) - 1]
+if tlast < tto
+  echo "transient stopped at $&tlast s"
+  unlet bit_avg
+end
+
 * integrator state per clock on short runs
 if windows <= 16
   let state = v(xmod.outp) - v(xmod.outn)

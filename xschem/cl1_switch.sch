@@ -70,10 +70,10 @@ T {precharge to VREP, small so VREP sees little leakage} 1140 420 0 0 0.2 0.2 {}
 T {Every precharge starts when C_L1B leaves, half a period after C_L1A,
 because the charge it takes from VREP moves the slicer's threshold and at
 the falling edge made CLK_XO pulse at once, so C_L1B left with C_L1A.} 1140 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 360 0 0 {name=C1 model=cap_cmim w=153.6u l=153.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 360 0 0 {name=C1 model=cap_cmim w=134.2u l=134.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 330 0 0 {name=l41 lab=TA}
 C {lab_pin.sym} 1600 390 0 0 {name=l42 lab=VSS}
-T {C_L1A 35.4 pF} 1540 420 0 0 0.2 0.2 {}
+T {C_L1A 27 pF, C_L1 stays 40 pF} 1540 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 360 0 0 {name=M3 l=0.3u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 0 {name=l43 lab=X2}
 C {lab_pin.sym} 1980 360 0 1 {name=l44 lab=GB}
@@ -86,10 +86,14 @@ C {lab_pin.sym} -20 720 0 1 {name=l48 lab=GBB}
 C {lab_pin.sym} 20 750 0 0 {name=l49 lab=VREP}
 C {lab_pin.sym} 20 720 0 0 {name=l50 lab=VSS}
 T {precharge to VREP} -60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 720 0 0 {name=C2 model=cap_cmim w=55.35u l=55.35u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 720 0 0 {name=C2 model=cap_cmim w=93.1u l=93.1u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 690 0 0 {name=l51 lab=TB}
 C {lab_pin.sym} 400 750 0 0 {name=l52 lab=VSS}
-T {C_L1B 4.6 pF} 340 780 0 0 0.2 0.2 {}
+T {C_L1B 13 pF} 340 780 0 0 0.2 0.2 {}
+T {C_L1B is set by the turn-off step in the dc_step testbench, not by the
+harmonic-mean rule. X2 carries C0 to an X1 in antiphase, line and device
+capacitance and a drain-swing shift of the NMOS current, and 4.6 pF left
+14 mV at tt.} 340 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 720 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 690 0 0 {name=l53 lab=X1}
 C {lab_pin.sym} 780 720 0 1 {name=l54 lab=GA}

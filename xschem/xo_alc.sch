@@ -58,10 +58,13 @@ C {lab_pin.sym} 420 330 0 0 {name=l29 lab=SS}
 C {lab_pin.sym} 380 360 0 1 {name=l30 lab=VFILT}
 C {lab_pin.sym} 420 390 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 420 360 0 0 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 360 0 0 {name=C1 model=cap_cmim w=115.5u l=115.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 360 0 0 {name=C1 model=cap_cmim w=258u l=258u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 330 0 0 {name=l33 lab=VFILT}
 C {lab_pin.sym} 800 390 0 0 {name=l34 lab=VSS}
-T {loop filter, 20 pF, pole near 100 Hz} 740 420 0 0 0.2 0.2 {}
+T {loop filter, 100 pF, pole near 20 Hz} 740 420 0 0 0.2 0.2 {}
+T {The filter is kept slow against the 0.5 ms bit. The ALC reference sits
+on VREP, so a faster filter joined the X2 to X1 bias loop and rang
+for about 30 periods after each C_L1 switch.} 740 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 360 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 0 {name=l35 lab=PD}
 C {lab_pin.sym} 1180 360 0 1 {name=l36 lab=X1}

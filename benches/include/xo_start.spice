@@ -16,9 +16,9 @@
 * first guesses start_x1, start_x2 and start_vrep, gets them carried too.
 * Each trial then starts at the last current peak of the one before, with
 * the nets at their values at that instant, so the DC levels, the filter
-* and the crystal start together. The search then
-* leaves start_current at that peak, and start_residual is its distance from
-* the secant's estimate of the steady current.
+* and the crystal start together. The search then leaves start_current at
+* the last peak, and start_residual is its distance from the estimate of
+* the steady current.
 
 .control
 set search_k = 0
@@ -36,10 +36,8 @@ while $search_k < $start_trials
   let search_period = 1/32768
   let search_stop   = $start_periods*search_period
   let search_step   = search_period/100
-  let search_t3     = ($start_periods - 2)*search_period
   set search_stop_s = "$&search_stop"
   set search_step_s = "$&search_step"
-  set search_t3_s   = "$&search_t3"
   if $?start_x1_node
     save i(v.xxtal.vmot) v($vfilt_node) v($start_x1_node) v($start_x2_node) v($start_vrep_node)
   else
@@ -108,6 +106,16 @@ while $search_k < $start_trials
     set start_vfilt    = "$&search_vfpeak"
     set start_vrep     = "$&search_vrep"
     if $search_k < $start_trials - 1
+      * A far first guess, as at a corner, steps by at most 25 %, because
+      * the ALC filter cannot follow a larger step within one trial.
+      if search_new > 1.25*search_ipeak
+        let search_new = 1.25*search_ipeak
+      end
+      if search_new < 0.8*search_ipeak
+        let search_new = 0.8*search_ipeak
+      end
+      set start_current = "$&search_new"
+
       * a new current scales the swing about the last period's mean
       meas tran search_x1_mean avg v($start_x1_node) from=$search_c0_s to=$search_c3_s
       meas tran search_x2_mean avg v($start_x2_node) from=$search_c0_s to=$search_c3_s

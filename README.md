@@ -50,3 +50,28 @@ Each leaf block is an xschem schematic under `xschem/`, and `spice/` holds the t
 | tcxo_ctrl | rtl/tcxo_ctrl.sv | runtime logic: divider, phases, reset, C_L1 timing, steering, dither |
 
 The crystal bench model (`tests/fixtures/xtal_32k.spice`) has C1 3 fF, C0 1.2 pF, ESR 50 kOhm and a parabolic coefficient of -0.034 ppm/C² about 25 C, the typical values of the ECS-31X series datasheet (ECS Inc., Low Frequency Quartz Crystals, electrical characteristics table).
+
+## 3. Getting started
+
+The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice with its Verilator support (vlnggen), Verilator, Yosys with read_slang, Python 3 and the sign-off tool `signoff`. `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit at typical with its crystal, and prints its bit density and amplitude figures. It takes hours of CPU (section 5).
+
+```
+make whole
+```
+
+The second builds everything from source and passes the tests.
+
+```
+make test
+```
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`, with its wall time.
+
+| Target | What it does |
+|---|---|
+| `make all` | xschem netlists, the Verilator model of the logic for d_cosim, and the logic synthesised to sg13g2 cells as a SPICE netlist |
+| `make test` | `make all`, then the pytest tests |
+| `make whole` | tcxo_short at tt |
+| `make long` | modulator, tcxo_short and tcxo_long at tt, logged under build/long |

@@ -78,4 +78,20 @@ Each failure met while designing is kept here with its cause and fix.
 
 **Trap damping.** xmu = 0.49 damps the crystal at 130/s against the ESR's 3/s, so crystal benches run pure trap.
 
-**Timestep too small in the bias cell's npn.** In the whole-circuit transients, with the slicer switching, the npn13G2 of the PTAT core stopped trap runs at random times (166.5 us in one power run at tt, reproducible). Gear, rshunt = 1e13 and a 216 fF capacitor on VBE1 did not help. Fix: gmin = 1e-15 for every bench, in the configuration's spice options.
+**Timestep too small in the bias cell's npn.** In the whole-circuit transients, with the slicer switching, the npn13G2 of the PTAT core stopped trap runs at random times (166.5 us in one power run at tt, reproducible). Gear, rshunt = 1e13, itl4 = 100 and a 216 fF capacitor on VBE1 did not help, and tighter abstol, reltol or trtol only moved the stop later. The slicer driving every flop of the synthesised logic without a clock root made it worse, so the power bench puts one sg13g2_buf_4 at the root. The cause is open (section 6).
+
+## 6. DC step of the C_L1 switch
+
+**CLK_XO pulsed at the turn-off of C_L1A.** The precharge of C_L1A and C_LX dumped the charge trapped at turn-off onto VREP, which is the slicer's reference, and CLK_XO rose again 0.34 us later. C_L1B then left with C_L1A, as in the planted fault (15 to 24 mV). Fix: every precharge starts when C_L1B leaves, and C_LX is split into two 0.5 pF halves that leave with C_L1A and C_L1B.
+
+**The ALC and the bias loop rang after each toggle.** The ALC's reference stack sits on VREP, which carries 19 mV of ripple in state 1 and 0.4 mV in state 0. With a 20 pF filter, X2's mean rang by 18 mV over about 30 periods. Fix: the VFILT capacitor is 100 pF, which moves the ALC pole to about 20 Hz, and the settled step at tt fell from 25 mV to 6 mV or less.
+
+**The two-part turn-off left a residue.** The harmonic-mean rule for C_L1B assumes C_X2 = 6 pF, but X2 also carries C0 to an X1 in antiphase, line and device capacitance, and a drain-swing shift of the NMOS current. At tt, C_L1B of 4.6, 6.4, 8.6 and 13 pF gave turn-off steps of 14.1, 12.5, 10.3 and 7.5 mV. Fix: C_L1B = 13 pF and C_L1A = 27 pF, so C_L1 stays 40 pF and the span is unchanged. ss_cold still needs more (13 to 16 mV).
+
+**The start transient reached the toggles.** Only VFILT had an .ic, so the X1 and X2 DC levels started away from their running values and took about 200 periods to settle, and steps of up to 116 mV were read. Fix: the start search carries X1, X2, VREP and VFILT from one trial to the next and restarts each trial at a current peak. At tt the start is steady from the first period, with a residual of 0.0008.
+
+**X2's level depends on the state at ff_hot (open).** The settled X2 mean differs by about 26 mV between the states, which fits the 91 mV drain trough with the NMOS leaving saturation in state 0. It needs more drain headroom, by a lower A1 at ff_hot or a higher X2 level.
+
+**The start search does not reach the corners (open).** With the slower ALC, four trials of 24 periods from the tt guesses do not reach the ss_cold or ff_hot state. It needs first guesses for each corner or a search that also solves VFILT.
+
+**gmin = 1e-15 broke the operating points.** It cured one abort of the power bench, but pierce_ac's bias sweep at ff_hot and the power bench's operating point then failed to converge, and dc_step still stopped in the npn13G2 about one run in three. Fix: back to the default gmin. The random aborts in the bias cell's npn13G2 during crystal transients are open.
