@@ -75,3 +75,48 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 | `make test` | `make all`, then the pytest tests |
 | `make whole` | tcxo_short at tt |
 | `make long` | modulator, tcxo_short and tcxo_long at tt, logged under build/long |
+
+## 4. Results
+
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from one run of `.ci/run` in a clean clone on 2026-12-20 (the CI configuration, `signoff run signoff/elmtick.toml`). The others come from the runs that `doc/long-runs.md` lists. A row that is not met stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| rneg_state0 (-Re Z over ESR, C_L1 off) | at least 3 | 15.19 | 16.11 | 13.44 | CI |
+| rneg_state1 (-Re Z over ESR, C_L1 on) | at least 3 | 4.59 | 3.63 | 5.51 | CI |
+| pulling_span | at least 90 ppm | 161.4 | 152.4 | 171.7 | CI |
+| ota_dm_phase_margin | at least 60 deg | 89.1 | 89.2 | 89.0 | CI |
+| ota_cm_phase_margin | at least 45 deg | 91.8 | 98.9 | 90.7 | CI |
+| bias_startup (worse of 1 ms and 1 s ramps) | at most 2 % | 0.006 | 0.007 | 0.027 | CI |
+| dc_step | at most 10 mV | not measured (the run stopped) | not measured (the run stopped) | see pending | CI |
+| bit_density, bit_density_mismatch | 0.01 | not measured (runs stopped) | not run | not run | long runs |
+| power | at most 3 uW | not measured | | | long runs |
+| whole_bit_density, whole_oscillation and their typical rows | | not run | not run | not run | long runs |
+| frequency_error, model_agreement, logic and flow rows | | not built | | | |
+
+The OTA's DC gain in the same run is 88.9 dB at tt, 91.6 dB at ss_cold and 78.7 dB at ff_hot. At tt in an earlier run of dc_step during design, the worst step was 7.5 mV (adjacent) and 4.5 mV (settled), with the planted fault giving 19.3 mV, but that run also lost one start trial to the abort described in section 6.
+
+## 5. Cost of the benches
+
+Each time point of the whole modulator costs about 20 ms here, because the kit's PSP model takes about 11 us for each evaluation and each point takes about 4.5 Newton iterations. The table gives the CPU time of one run of each bench at tt, measured in the design runs that `doc/long-runs.md` and `doc/design-notes.md` name.
+
+| Bench | Runs in a full sign-off | CPU of one run at tt |
+|---|---|---|
+| pierce_ac | 3 | about 1.5 min |
+| ota_loop | 3 | 16 s |
+| bias_start | 3 | 47 s |
+| dc_step | 3, and 3 more for the planted fault | about 7 min |
+| modulator, 256 clocks | 9, and 20 mismatch samples | 86 to 92 min |
+| power, 16 modulator clocks | 1 | about 40 min (estimate) |
+| tcxo_short, 2048 XO periods | 3 | about 2 hours (estimate) |
+| tcxo_long, 4096 XO periods | 1 | about 4 hours (estimate) |
+
+A full sign-off at the plan's lengths would take about 60 core-hours, against the plan's 200 core-minutes. CI therefore runs pierce_ac, ota_loop, bias_start and dc_step (the spec check took 355 s of wall time on 8 cores in the run above), and the other benches stay in `benches/long.toml`.
+
+## 6. Open problems
+
+Every transient with the crystal or the modulator can stop with 'timestep too small', at random times and mostly in the npn13G2 devices of the bias cell near an XO or slicer edge. Tighter tolerances, gear, a smaller gmin and added capacitance did not cure it. Until it is found, the long benches and dc_step give no figures that can be signed off. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
+
+dc_step is at 7.5 mV at tt when the run completes, but about 27 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV, and the start search does not reach the ss_cold state from the typical guesses. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
+
+The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

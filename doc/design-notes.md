@@ -10,6 +10,8 @@ Each failure met while designing is kept here with its cause and fix.
 
 **Two Verilator libraries in one ngspice run crash it.** Both libraries define the same class names, and the second instance faulted on loading. Fix: one library, as above.
 
+**The logic's time runs ahead in long runs (open).** In a 100 ms modulator run the d_cosim instance reported 39 times that its time (in steps of about 2^-20 s) was up to 1 us ahead of the simulator's, once with an output scheduled at a negative delay. The steering window is ratio-metric, so the density should not move, but the edges of the logic's outputs can be late by up to 1 us.
+
 ## 2. Benches
 
 **ngspice keeps no vector for a `.meas` card.** Figures that the control section combines are measured there with `meas`, after the transient.
@@ -95,3 +97,13 @@ Each failure met while designing is kept here with its cause and fix.
 **The start search does not reach the corners (open).** With the slower ALC, four trials of 24 periods from the tt guesses do not reach the ss_cold or ff_hot state. It needs first guesses for each corner or a search that also solves VFILT.
 
 **gmin = 1e-15 broke the operating points.** It cured one abort of the power bench, but pierce_ac's bias sweep at ff_hot and the power bench's operating point then failed to converge, and dc_step still stopped in the npn13G2 about one run in three. Fix: back to the default gmin. The random aborts in the bias cell's npn13G2 during crystal transients are open.
+
+## 7. Modulator bench
+
+**The figures were never printed.** Vectors made with let before the transient are out of scope after it. Fix: the window and clock count are rebuilt after the transient from shell variables.
+
+**A stopped transient still gave a bit density.** meas cuts its window to the data without an error, so a run that stopped at 70 ms printed a density over 142 clocks. Fix: the bench checks the last time point and prints no figure when the run ended early.
+
+**Timestep too small at the first falling XO edge.** With 10 us steps, gear stopped at 15.26 us in the bias cell's npn13G2, where PH1D first rises. Fix: 2.5 us maximum step.
+
+**Random aborts deep into the run (open).** Full runs at tt stopped with 'timestep too small' at 70 ms (mu 0.75, clock 142, as clk_cmp and PH2D fall) and 23 ms (mu 0.5, clock 46, in the bias cell's npn13G2 as the steering ends). A kick through IBIAS_OTA into the bias loop is suspected. An 8-clock run at mu 0.75 showed the loop working: the feedback polarity is right, every clock's change of the differential state equals 0.0960 V for each Ib-clock of net current against 0.0966 V from 2 Ib 8 T / C_INT, the outputs stay within 0.43 to 0.85 V, and D_DSM settles 146 ns after the comparator clock rises.
