@@ -1,5 +1,5 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst    Review findings of the Elmtick plan and their tests
+.. design_review.rst    Review findings of the architecture and their tests
 .. ----------------------------------------------------------------------------
 
 =====================
@@ -9,7 +9,7 @@ Elmtick design review
 1. Findings
 ===========
 
-The plan was broken by reviewers who saw only the requirements and the plan. Each finding below has its failing case, its severity, the fix taken and the test or run that covers it. A test named here and marked *pending* is listed in ``signoff/pending`` until it runs in CI.
+The architecture was reviewed against the specification before design, by working concrete failing cases through it. Each finding below has its failing case, its severity, the fix taken and the test or run that covers it. A test named here and marked *pending* is listed in ``signoff/pending`` until it runs in CI.
 
 .. list-table::
    :header-rows: 1
@@ -61,25 +61,25 @@ The plan was broken by reviewers who saw only the requirements and the plan. Eac
      - Every counted window starts from a defined state: integrator reset, accumulators at zero and the first feedback fixed.
      - The RTL's window start, and model_agreement from the same start (pending).
    * - 9
-     - The first CI plan summed to about 250 core-minutes.
+     - The first CI budget summed to about 250 core-minutes.
      - blocks CI on a 2-core machine
      - Whole-circuit runs use trap, only measured nodes are saved, and the first circuit measures every bench's CPU time.
-     - The README's table of bench times. The measured cost is far above the plan (section 2).
+     - The README's table of bench times. The measured cost is far above the budget (section 2).
    * - 10
      - A healthy oscillator started 10 % high relaxes by up to 6 % in 2048 periods, against a limit of 0.95.
      - degrades whole_oscillation
      - The start state is found by a search in the deck within 2 %, and the residual is printed.
      - tcxo_short and tcxo_long print the start residual.
    * - 11
-     - Three figures of the first plan's text were wrong.
+     - Three figures of the first architecture text were wrong.
      - editorial
-     - Corrected in the plan.
+     - Corrected in the architecture.
      - none needed
    * - 12
      - Source-sink mismatch of 0.05 % puts about 17 pA of common-mode current into the integrator inputs every clock, which over 3776 clocks between resets could drive the inputs to a rail. DUMP had no driver.
      - blocks compensation in use
      - The integrator restores its input common mode every clock, and its VCM output drives DUMP.
-     - The integrator's own transient with 17 pA and 170 pA of common-mode current (``benches/integrator_cm.sp``).
+     - The integrator's own transient with 17 pA and 170 pA of common-mode current (``benches/integrator_cm.sp``, run at tt during design). Its row in the project's configuration is pending, and the measured Ib source-sink mismatch of 2 to 4 % makes nanoamps of common-mode current, far more than the 17 pA case.
    * - 13
      - Pulse swallowing with beta = 50000 makes the one-second frequency jump by 30.5 ppm, which an average-frequency model would not show.
      - blocks frequency_error in the last stage
@@ -94,4 +94,4 @@ The plan was broken by reviewers who saw only the requirements and the plan. Eac
 2. Cost of the benches
 ======================
 
-The plan's CI budget assumed about 1.1 us for each device evaluation. On this machine the kit's PSP model costs about 11 us for each evaluation and about 4.5 Newton iterations for each time point, so a time point of the modulator bench costs about 20 ms. Section 5 of the README gives the measured figures and the benches that CI cannot hold.
+The architecture's CI budget assumed about 1.1 us for each device evaluation. On this machine the kit's PSP model costs about 11 us for each evaluation and about 4.5 Newton iterations for each time point, so a time point of the modulator bench costs about 20 ms. Section 5 of the README gives the measured figures and the benches that CI cannot hold.

@@ -78,7 +78,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from one run of `.ci/run` in a clean clone on 2026-12-20 (the CI configuration, `signoff run signoff/elmtick.toml`). The others come from the runs that `doc/long-runs.md` lists. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME on 2026-12-20 at 20:57 UTC (`signoff run signoff/elmtick.toml`, SIGNOFF OPEN after 691 s of wall time on 8 cores). The others come from the runs that `doc/long-runs.md` lists. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The table gives each locked row with its figure at each corner. Every figure is 
 | ota_dm_phase_margin | at least 60 deg | 89.1 | 89.2 | 89.0 | CI |
 | ota_cm_phase_margin | at least 45 deg | 91.8 | 98.9 | 90.7 | CI |
 | bias_startup (worse of 1 ms and 1 s ramps) | at most 2 % | 0.006 | 0.007 | 0.027 | CI |
-| dc_step | at most 10 mV | not measured (the run stopped) | not measured (the run stopped) | see pending | CI |
+| dc_step | at most 10 mV | not measured (the run stopped at 9.0 ms) | not measured (the run stopped at 1.7 ms) | 28.2 mV | CI |
 | bit_density, bit_density_mismatch | 0.01 | not measured (runs stopped) | not run | not run | long runs |
 | power | at most 3 uW | not measured | | | long runs |
 | whole_bit_density, whole_oscillation and their typical rows | | not run | not run | not run | long runs |
@@ -111,12 +111,12 @@ Each time point of the whole modulator costs about 20 ms here, because the kit's
 | tcxo_short, 2048 XO periods | 3 | about 2 hours (estimate) |
 | tcxo_long, 4096 XO periods | 1 | about 4 hours (estimate) |
 
-A full sign-off at the plan's lengths would take about 60 core-hours, against the plan's 200 core-minutes. CI therefore runs pierce_ac, ota_loop, bias_start and dc_step (the spec check took 355 s of wall time on 8 cores in the run above), and the other benches stay in `benches/long.toml`.
+A full sign-off at the bench lengths of the architecture would take about 55 core-hours, against the 200 core-minutes that the architecture budgets for CI. CI therefore runs pierce_ac, ota_loop, bias_start and dc_step (the spec check took 329 s of wall time on 8 cores in the run above), and the other benches stay in `benches/long.toml`.
 
 ## 6. Open problems
 
 Every transient with the crystal or the modulator can stop with 'timestep too small', at random times and mostly in the npn13G2 devices of the bias cell near an XO or slicer edge. Tighter tolerances, gear, a smaller gmin and added capacitance did not cure it. Until it is found, the long benches and dc_step give no figures that can be signed off. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
 
-dc_step is at 7.5 mV at tt when the run completes, but about 27 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV, and the start search does not reach the ss_cold state from the typical guesses. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
+dc_step is at 7.5 mV at tt when the run completes, but 28 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV, and the start search does not reach the ss_cold state from the typical guesses. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
 
 The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

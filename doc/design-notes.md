@@ -66,13 +66,13 @@ Each failure met while designing is kept here with its cause and fix.
 
 **Current density depends on finger width.** Mirror ratios were off by 2 to 3 times. Fix: every ratio is built from equal fingers with ng.
 
-**Gigaohm MOS bias resistors failed.** Their resistance spread 3000 times over the corners, leakage moved the detector bias, and the operating point failed at ss_cold. Fix: the ALC detector and the slicer compare X1 with VREP directly, so both cells have a VREP port that the plan did not give them.
+**Gigaohm MOS bias resistors failed.** Their resistance spread 3000 times over the corners, leakage moved the detector bias, and the operating point failed at ss_cold. Fix: the ALC detector and the slicer compare X1 with VREP directly, so both cells have a VREP port that the architecture did not give them.
 
 **A source-stepped operating point loses crystal amplitude.** After it, the trap transient lost about 10 % of amplitude each millisecond, a numerical artefact. Fix: itl1 = 1000 with .ic or .nodeset, and the log is checked for source stepping.
 
 **The ALC latched at full bias.** At a fixed motional current the gate amplitude falls as gm rises (through C0), so a steep ALC ran away with X2 clipped. Fix: a gentle steal mirror (20 times, reference ratio 1.3) keeps the loop's slope below 1.
 
-**Gate tunnelling into X1.** An 8/0.3 um C_LX switch leaked 0.3 nA (tt) to 3 nA (ff_hot) into X1, VREP fell below X1's mean and rneg1 fell to 1.08 at ff_hot. Fix: a 2/0.13 um switch. Its on-resistance is 296 kOhm at ss_cold, far above the plan's 3 kOhm, and that loss is inside the rneg1 figure.
+**Gate tunnelling into X1.** An 8/0.3 um C_LX switch leaked 0.3 nA (tt) to 3 nA (ff_hot) into X1, VREP fell below X1's mean and rneg1 fell to 1.08 at ff_hot. Fix: a 2/0.13 um switch. Its on-resistance is 296 kOhm at ss_cold, far above the 3 kOhm of the architecture's load table, and that loss is inside the rneg1 figure.
 
 **The ALC leaked at zero amplitude at ff_hot.** The steal device cut IBIAS_XO. Fix: stacked diode and steal devices.
 
