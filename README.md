@@ -55,7 +55,7 @@ The crystal bench model (`tests/fixtures/xtal_32k.spice`) has C1 3 fF, C0 1.2 pF
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice with its Verilator support (vlnggen), Verilator, Yosys with read_slang, Python 3 and the sign-off tool `signoff`. `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit at typical with its crystal, and prints its bit density and amplitude figures. It takes hours of CPU (section 5).
+Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit at typical with its crystal, and prints its bit density and amplitude figures. It takes hours of CPU (section 5), and it can stop early with the abort that section 6 describes.
 
 ```
 make whole

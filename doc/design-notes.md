@@ -1,6 +1,6 @@
 # Elmtick design notes
 
-Each failure met while designing is kept here with its cause and fix.
+Each failure met while designing is kept here with its cause and fix. The figures come from runs of the named benches (or of private copies of their decks) on the schematic at the stated corner during design, not from CI, unless a note says otherwise.
 
 ## 1. Logic in d_cosim
 
