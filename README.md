@@ -115,7 +115,7 @@ A full sign-off at the bench lengths of the architecture would take about 55 cor
 
 ## 6. Open problems
 
-Every transient with the crystal or the modulator can stop with 'timestep too small', at random times and mostly in the npn13G2 devices of the bias cell near an XO or slicer edge. Tighter tolerances, gear, a smaller gmin and added capacitance did not cure it. Until it is found, the long benches and dc_step give no figures that can be signed off. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
+Every transient with the crystal or the modulator can stop with 'timestep too small', mostly in the npn13G2 devices of the bias cell near an XO or slicer edge. The stop comes at a time that depends on the deck and the corner and repeats from run to run (9.0 ms in dc_step at tt, 1.7 ms at ss_cold). Tighter tolerances, gear, a smaller gmin and added capacitance did not cure it. Until it is found, the long benches and dc_step give no figures that can be signed off. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
 
 dc_step is at 7.5 mV at tt when the run completes, but 28 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV, and the start search does not reach the ss_cold state from the typical guesses. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
 
