@@ -94,4 +94,4 @@ The architecture was reviewed against the specification before design, by workin
 2. Cost of the benches
 ======================
 
-The architecture's CI budget assumed about 1.1 us for each device evaluation. On this machine the kit's PSP model costs about 11 us for each evaluation and about 4.5 Newton iterations for each time point, so a time point of the modulator bench costs about 20 ms. Section 5 of the README gives the measured figures and the benches that CI cannot hold.
+The architecture's CI budget assumed about 1.1 us for each device evaluation. On this machine the kit's PSP model costs about 11 us for each evaluation and about 4.5 Newton iterations for each time point, so a time point of the modulator bench costs about 20 ms. These figures come from design runs of the modulator deck at tt on the schematic, which ``doc/long-runs.md`` lists. Section 5 of the README gives the measured figures and the benches that CI cannot hold.
