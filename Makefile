@@ -61,8 +61,8 @@ $(BUILD)/cosim/%.so: benches/cosim/%.sv rtl/tcxo_ctrl.sv
 	cp $< $(BUILD)/cosim/$*.v
 	cd $(BUILD)/cosim && ngspice vlnggen $*.v $(abspath rtl/tcxo_ctrl.sv) > $*.log 2>&1
 	@test -s $@ || (tail -20 $(BUILD)/cosim/$*.log; false)
-	grep -q 'VL_DATA(16,timing,9,0)' $(BUILD)/cosim/$*_obj_dir/outputs.h
-	test "$$(grep -o 'VL_DATA([0-9]*,[a-z]*' $(BUILD)/cosim/$*_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "timing steer "
+	grep -q 'VL_DATA(8,timing,7,0)' $(BUILD)/cosim/$*_obj_dir/outputs.h
+	test "$$(grep -o 'VL_DATA([0-9]*,[a-z_]*' $(BUILD)/cosim/$*_obj_dir/outputs.h | cut -d, -f2 | tr '\n' ' ')" = "timing steer steer_b dump "
 
 # ============================================================================
 # Logic as sg13g2 cells at transistor level

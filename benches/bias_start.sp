@@ -33,9 +33,13 @@ vsl sl sl_in 0
 xsl_diode sl_in sl_in 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
 
 * dac_array as gate-line load, steering fixed through 1 kOhm
-xdac vdd_dac 0 ia_p ia_n ib_p ib_n vcp vcn mid mid mid
-+ a_p5 a_p4 a_p3 a_p2 a_p1 a_p0 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0
-+ b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 fb_p fb_n dac_array
+xdac vdd_dac 0 ia_p ia_n ib_p ib_n vcp vcn mid mid mid a_p5 a_p4 a_p3 a_p2
++ a_p1 a_p0 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 b_n5
++ b_n4 b_n3 b_n2 b_n1 b_n0 fb_p fb_n a_d5 a_d4 a_d3 a_d2 a_d1 a_d0 a_pb5 a_pb4
++ a_pb3 a_pb2 a_pb1 a_pb0 a_nb5 a_nb4 a_nb3 a_nb2 a_nb1 a_nb0 a_db5 a_db4
++ a_db3 a_db2 a_db1 a_db0 b_d5 b_d4 b_d3 b_d2 b_d1 b_d0 b_pb5 b_pb4 b_pb3
++ b_pb2 b_pb1 b_pb0 b_nb5 b_nb4 b_nb3 b_nb2 b_nb1 b_nb0 b_db5 b_db4 b_db3
++ b_db2 b_db1 b_db0 fb_d fb_pb fb_nb fb_db dac_array
 rap5 a_p5 vdd 1k
 rap4 a_p4 vdd 1k
 rap3 a_p3 0 1k
@@ -62,6 +66,60 @@ rbn1 b_n1 vdd 1k
 rbn0 b_n0 0 1k
 rfbp fb_p vdd 1k
 rfbn fb_n 0 1k
+
+* complements and dump gates of the same code
+rad5 a_d5 0 1k
+rapb5 a_pb5 0 1k
+ranb5 a_nb5 vdd 1k
+radb5 a_db5 vdd 1k
+rad4 a_d4 0 1k
+rapb4 a_pb4 0 1k
+ranb4 a_nb4 vdd 1k
+radb4 a_db4 vdd 1k
+rad3 a_d3 0 1k
+rapb3 a_pb3 vdd 1k
+ranb3 a_nb3 0 1k
+radb3 a_db3 vdd 1k
+rad2 a_d2 0 1k
+rapb2 a_pb2 0 1k
+ranb2 a_nb2 vdd 1k
+radb2 a_db2 vdd 1k
+rad1 a_d1 vdd 1k
+rapb1 a_pb1 vdd 1k
+ranb1 a_nb1 vdd 1k
+radb1 a_db1 0 1k
+rad0 a_d0 0 1k
+rapb0 a_pb0 0 1k
+ranb0 a_nb0 vdd 1k
+radb0 a_db0 vdd 1k
+rbd5 b_d5 0 1k
+rbpb5 b_pb5 vdd 1k
+rbnb5 b_nb5 0 1k
+rbdb5 b_db5 vdd 1k
+rbd4 b_d4 0 1k
+rbpb4 b_pb4 vdd 1k
+rbnb4 b_nb4 0 1k
+rbdb4 b_db4 vdd 1k
+rbd3 b_d3 vdd 1k
+rbpb3 b_pb3 vdd 1k
+rbnb3 b_nb3 vdd 1k
+rbdb3 b_db3 0 1k
+rbd2 b_d2 0 1k
+rbpb2 b_pb2 0 1k
+rbnb2 b_nb2 vdd 1k
+rbdb2 b_db2 vdd 1k
+rbd1 b_d1 0 1k
+rbpb1 b_pb1 vdd 1k
+rbnb1 b_nb1 0 1k
+rbdb1 b_db1 vdd 1k
+rbd0 b_d0 vdd 1k
+rbpb0 b_pb0 vdd 1k
+rbnb0 b_nb0 vdd 1k
+rbdb0 b_db0 0 1k
+rfbd fb_d 0 1k
+rfbpb fb_pb 0 1k
+rfbnb fb_nb vdd 1k
+rfbdb fb_db vdd 1k
 
 * ============================================================================
 * Unit mirrors, built as DAC units

@@ -43,7 +43,7 @@ rrst   rsts   rst    1k
 * Device under test
 * ============================================================================
 
-xint   vdd 0 inp inn outp outn vcm ibias ph1 ph1d ph2 ph2d rst integrator
+xint   vdd 0 inp inn outp outn vcm ibias ph1 ph1d rst integrator
 xcmp   vdd 0 outp outn clk q comparator
 xload  qb q vdd 0 sg13g2_inv_1
 

@@ -32,8 +32,6 @@ rref   vdd    iref   1g
 vph    ph     0      {vdd}
 rph1   ph     ph1    1k
 rph1d  ph     ph1d   1k
-rph2   ph2    0      1k
-rph2d  ph2d   0      1k
 rrst   rst    0      1k
 rshare ph     share  1k
 rchg   charge 0      1k
@@ -44,7 +42,7 @@ rclk   clk    0      1k
 * ============================================================================
 
 vddi   vddi   0      {vdd}
-xref   vddi 0 sref nref routp routn rvcm iref ph1 ph1d ph2 ph2d rst integrator
+xref   vddi 0 sref nref routp routn rvcm iref ph1 ph1d rst integrator
 xrcmp  vdd 0 routp routn clk rq comparator
 
 * same DC setting of its CMFB node as below

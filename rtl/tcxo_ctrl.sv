@@ -14,18 +14,28 @@ module tcxo_ctrl #(
     input  logic [12:0] b_code,
     output logic        ph1,
     output logic        ph1d,
-    output logic        ph2,
-    output logic        ph2d,
     output logic        rst_int,
     output logic        clk_cmp,
     output logic        cl1a_on,
     output logic        cl1b_on,
     output logic [5:0]  a_p,
     output logic [5:0]  a_n,
+    output logic [5:0]  a_d,
+    output logic [5:0]  a_pb,
+    output logic [5:0]  a_nb,
+    output logic [5:0]  a_db,
     output logic [5:0]  b_p,
     output logic [5:0]  b_n,
+    output logic [5:0]  b_d,
+    output logic [5:0]  b_pb,
+    output logic [5:0]  b_nb,
+    output logic [5:0]  b_db,
     output logic        fb_p,
     output logic        fb_n,
+    output logic        fb_d,
+    output logic        fb_pb,
+    output logic        fb_nb,
+    output logic        fb_db,
     output logic        bit_out,
     output logic        window_start
 );
@@ -61,26 +71,24 @@ module tcxo_ctrl #(
 
     // Reset holds the integrator in reset and auto-zero, so its common-mode
     // feedback is charged when the first window starts. Each flop takes the
-    // decode of the phase that its edge starts.
-    logic ph1_early, ph2_early, steer_early, cmp_early;
+    // decode of the phase that its edge starts. The comparator is clocked at
+    // the rising edge after the steering ends, so the DAC's turn-off
+    // transient settles for half an XO period before the decision.
+    logic ph1_early, steer_early;
 
     always_ff @(posedge clk_xo or negedge rst_n)
         if (!rst_n) begin
             ph1         <= 1'b1;
-            ph2         <= 1'b0;
             rst_int     <= 1'b1;
+            clk_cmp     <= 1'b0;
             ph1_early   <= 1'b1;
-            ph2_early   <= 1'b0;
             steer_early <= 1'b0;
-            cmp_early   <= 1'b0;
         end else begin
             ph1         <= next_phase <= 4'd4;
-            ph2         <= next_phase >= 4'd6 && next_phase <= 4'd14;
             rst_int     <= next_phase <= 4'd3 && next_window == 8'd0;
+            clk_cmp     <= next_phase == 4'd15;
             ph1_early   <= next_phase <= 4'd4;
-            ph2_early   <= next_phase >= 4'd6 && next_phase <= 4'd14;
             steer_early <= next_phase >= 4'd6 && next_phase <= 4'd13;
-            cmp_early   <= next_phase == 4'd14;
         end
 
     // ========================================================================
@@ -91,15 +99,11 @@ module tcxo_ctrl #(
 
     always_ff @(negedge clk_xo or negedge rst_n)
         if (!rst_n) begin
-            ph1d    <= 1'b1;
-            ph2d    <= 1'b0;
-            steer   <= 1'b0;
-            clk_cmp <= 1'b0;
+            ph1d  <= 1'b1;
+            steer <= 1'b0;
         end else begin
-            ph1d    <= ph1_early;
-            ph2d    <= ph2_early;
-            steer   <= steer_early;
-            clk_cmp <= cmp_early;
+            ph1d  <= ph1_early;
+            steer <= steer_early;
         end
 
     // ========================================================================
@@ -148,6 +152,21 @@ module tcxo_ctrl #(
     assign b_n  = (steer &&  b_code[12]) ? b_units : 6'd0;
     assign fb_p = steer && !feedback;
     assign fb_n = steer &&  feedback;
+
+    // Switch gates of each unit group, NMOS sink switches active high and
+    // PMOS source switches active low. A unit not steered goes to DUMP.
+    assign a_d  = ~(a_p | a_n);
+    assign a_pb = ~a_p;
+    assign a_nb = ~a_n;
+    assign a_db = a_p | a_n;
+    assign b_d  = ~(b_p | b_n);
+    assign b_pb = ~b_p;
+    assign b_nb = ~b_n;
+    assign b_db = b_p | b_n;
+    assign fb_d  = ~(fb_p | fb_n);
+    assign fb_pb = ~fb_p;
+    assign fb_nb = ~fb_n;
+    assign fb_db = fb_p | fb_n;
 
     // ========================================================================
     // C_L1 timing

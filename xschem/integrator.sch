@@ -17,8 +17,6 @@ C {opin.sym} -400 -250 0 0 {name=p7 lab=VCM}
 C {ipin.sym} -400 -225 0 0 {name=p8 lab=IBIAS_OTA}
 C {ipin.sym} -400 -200 0 0 {name=p9 lab=PH1}
 C {ipin.sym} -400 -175 0 0 {name=p10 lab=PH1D}
-C {ipin.sym} -400 -150 0 0 {name=p11 lab=PH2}
-C {ipin.sym} -400 -125 0 0 {name=p12 lab=PH2D}
 C {ipin.sym} -400 -100 0 0 {name=p13 lab=RST}
 T {OTA with CMFB and common-mode buffer} -60 -110 0 0 0.4 0.4 {}
 C {integrator_ota.sym} 0 0 0 0 {name=XOTA}
@@ -264,3 +262,32 @@ C {lab_pin.sym} 320 1970 0 1 {name=l178 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 280 2000 0 0 {name=l179 sig_type=std_logic lab=SH}
 C {lab_pin.sym} 320 2030 0 1 {name=l180 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 320 2000 0 1 {name=l181 sig_type=std_logic lab=VDD}
+T {Wire loads} -60 2280 0 0 0.4 0.4 {}
+C {capa.sym} 0 2390 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 2360 0 0 {name=lw1 lab=SH}
+C {lab_pin.sym} 0 2420 0 0 {name=lw2 lab=VSS}
+T {switch gate line} -60 2450 0 0 0.2 0.2 {}
+C {capa.sym} 300 2390 0 0 {name=CW2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 2360 0 0 {name=lw3 lab=SHB}
+C {lab_pin.sym} 300 2420 0 0 {name=lw4 lab=VSS}
+T {switch gate line} 240 2450 0 0 0.2 0.2 {}
+C {capa.sym} 600 2390 0 0 {name=CW3 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 2360 0 0 {name=lw5 lab=AZ}
+C {lab_pin.sym} 600 2420 0 0 {name=lw6 lab=VSS}
+T {switch gate line} 540 2450 0 0 0.2 0.2 {}
+C {capa.sym} 900 2390 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 2360 0 0 {name=lw7 lab=AZB}
+C {lab_pin.sym} 900 2420 0 0 {name=lw8 lab=VSS}
+T {switch gate line} 840 2450 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2390 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 2360 0 0 {name=lw9 lab=RSTB}
+C {lab_pin.sym} 1200 2420 0 0 {name=lw10 lab=VSS}
+T {switch gate line} 1140 2450 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2390 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 2360 0 0 {name=lw11 lab=NOR1}
+C {lab_pin.sym} 1500 2420 0 0 {name=lw12 lab=VSS}
+T {stack} 1440 2450 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2390 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1800 2360 0 0 {name=lw13 lab=NAND1}
+C {lab_pin.sym} 1800 2420 0 0 {name=lw14 lab=VSS}
+T {stack} 1740 2450 0 0 0.2 0.2 {}
