@@ -86,7 +86,7 @@ rclocks clocks_node 0 1meg
 
 .control
 save bit win d_dsm vdd mu_node clocks_node xmod.outp xmod.outn xbias.ptat_r3
-+ xbias.vbe_r17
++ xbias.vbe_r17 a_p5 a_n5 b_p5 b_n5
 
 * ============================================================================
 * Unit currents of the bias cell
@@ -160,7 +160,13 @@ set tstop_s = "$&tstop"
 * Steps are held to 2.5 us. With 10 us steps gear stops with 'timestep too
 * small' at the first falling XO edge, where PH1D rises.
 tran 10u $tstop_s 0 2.5u
-rusage tranpoints tranaccept trantime
+
+* ngspice keeps its statistics out of vectors, so they are read back from
+* its print
+rusage rejected > rusage_rejected.txt
+rusage accept > rusage_accept.txt
+set rejected_s = `cut -c23- rusage_rejected.txt`
+set accepted_s = `cut -c23- rusage_accept.txt`
 
 * vectors of the operating point are out of scope from here
 let tclk    = 1/32768
@@ -194,25 +200,32 @@ end
 
 * The state is read just after the comparator clock rises (phase 15), when
 * the steering has ended and C_INT holds its charge. Decision i sets the
-* feedback of clock i + 1 and is counted as bit i.
+* feedback of clock i + 1 and is counted as bit i. The dither units of
+* clock i + 1 are read in the middle of its steering.
 let state    = v(xmod.outp) - v(xmod.outn)
+let dither   = 2*(v(a_p5) + v(a_n5)) + v(b_p5) + v(b_n5)
 let states   = vector(windows + 1)
 let decided  = vector(windows)
+let dithered = vector(windows)
 let count = 0
 dowhile count <= windows
   let tread = window_start + (16*count + 15)*tclk + 1u
   let tbit  = tread + tclk/2
+  let tmid  = window_start + (16*count + 26)*tclk
   set tread_s = "$&tread"
   set tbit_s  = "$&tbit"
+  set tmid_s  = "$&tmid"
   meas tran state_at find state at=$tread_s
   let states[count] = state_at
   let decision = 0
   if count < windows
     meas tran decision find v(d_dsm) at=$tbit_s
-    let decided[count] = floor(decision/vdd_avg + 0.5)
+    meas tran dither_at find dither at=$tmid_s
+    let decided[count]  = floor(decision/vdd_avg + 0.5)
+    let dithered[count] = floor(dither_at/vdd_avg + 0.5)
   end
   if windows <= 16
-    let shown = decided[count]
+    let shown = decision/vdd_avg
     echo "clock $&count: state $&state_at V, d $&shown"
   end
   let count = count + 1
@@ -220,11 +233,29 @@ end
 
 * One clock moves the state by g(X + 2 Ib) after a 0 and by g(X - 2 Ib)
 * after a 1, so the difference of the two means is the full feedback swing
-* 4 Ib g, read from the run itself.
-let steps   = states[1,windows] - states[0,windows - 1]
-let ones    = mean(decided)*windows
-let zeros   = windows - ones
-let swing   = mean(steps*(1 - decided))*windows/zeros - mean(steps*decided)*windows/ones
+* 4 Ib g, read from the run itself. X changes with the dither units, so the
+* means are taken over the clocks of the commonest dither state that has
+* both decisions.
+let steps  = states[1,windows] - states[0,windows - 1]
+let ones   = mean(decided)*windows
+let best   = 0
+let swing  = 0
+let state_k = 0
+dowhile state_k < 4
+  let offset = abs(dithered - state_k)
+  let member = 1 - offset/(offset + 1e-30)
+  let zeros_k = mean(member*(1 - decided))*windows
+  let ones_k  = mean(member*decided)*windows
+  let least   = zeros_k
+  if ones_k < least
+    let least = ones_k
+  end
+  if least > best
+    let best  = least
+    let swing = mean(steps*member*(1 - decided))*windows/zeros_k - mean(steps*member*decided)*windows/ones_k
+  end
+  let state_k = state_k + 1
+end
 let residue = (states[windows] - states[0])/swing
 
 * ============================================================================
@@ -266,4 +297,8 @@ echo "bd_error = $&bd_error"
 echo "bd_error_abs = $&bd_error_abs"
 echo "rc_error = $&rc_error"
 echo "rc_error_abs = $&rc_error_abs"
+echo "accepted_points = $accepted_s"
+echo "rejected_points = $rejected_s"
+set cpu_s = `ps --no-headers -o times -p $$`
+echo "cpu_seconds = $cpu_s"
 .endc

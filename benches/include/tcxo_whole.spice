@@ -1,20 +1,20 @@
 * ----------------------------------------------------------------------------
 * tcxo_whole.spice    Whole IP with its logic, crystal and figures
 * ----------------------------------------------------------------------------
-* The deck sets the parameter clocks (modulator clocks counted) and includes
-* this file. The crystal and the ALC start at the state that xo_start finds,
-* the codes are solved for mu 0.75 from the run's own Ia/Ib, and the bit
-* density is counted over one window from its defined start.
+* The deck sets the parameters clocks and start_trials and includes this
+* file.
 
 .include $ROOT/spice/modulator_core.spice
 .include $ROOT/spice/tcxo_core.spice
 .include $ROOT/benches/include/ctrl_cosim.spice
-.include $ROOT/benches/include/unit_replica.spice
 .include $ROOT/tests/fixtures/xtal_32k.spice
 
-.param istart = 150n
-.param vfilt0 = 0.2
-.param trel   = 1
+.param istart  = 151n
+.param vfilt0  = 0.265
+.param x1_ic   = 0.284
+.param x2_ic   = 0.279
+.param vrep_ic = 0.294
+.param trel    = 1
 
 * ============================================================================
 * Whole IP
@@ -22,9 +22,14 @@
 
 vdd vdd 0 {vdd}
 
-xcore vdd 0 x1 x2 clk_xo d_dsm ia_p ia_n ib_p ib_n vcp vcn
-+ ph1 ph1d ph2 ph2d rst clk_cmp cl1a_on cl1b_on
-+ a_p5 a_p4 a_p3 a_p2 a_p1 a_p0 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 fb_p fb_n tcxo_core
+xcore vdd 0 x1 x2 clk_xo d_dsm ia_p ia_n ib_p ib_n vcp vcn ph1 ph1d rst clk_cmp
++ cl1a_on cl1b_on a_p5 a_p4 a_p3 a_p2 a_p1 a_p0 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0
++ b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 fb_p fb_n a_d5
++ a_d4 a_d3 a_d2 a_d1 a_d0 a_pb5 a_pb4 a_pb3 a_pb2 a_pb1 a_pb0 a_nb5 a_nb4
++ a_nb3 a_nb2 a_nb1 a_nb0 a_db5 a_db4 a_db3 a_db2 a_db1 a_db0 b_d5 b_d4 b_d3
++ b_d2 b_d1 b_d0 b_pb5 b_pb4 b_pb3 b_pb2 b_pb1 b_pb0 b_nb5 b_nb4 b_nb3 b_nb2
++ b_nb1 b_nb0 b_db5 b_db4 b_db3 b_db2 b_db1 b_db0 fb_d fb_pb fb_nb fb_db
++ tcxo_core
 
 xxtal x1 x2 xtal_32k istart={istart}
 
@@ -32,10 +37,14 @@ xxtal x1 x2 xtal_32k istart={istart}
 * Runtime logic
 * ============================================================================
 
-xctrl vdd 0 clk_d rst_n d_dsm
-+ a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
-+ ph1 ph1d ph2 ph2d rst clk_cmp cl1a_on cl1b_on bit win
-+ a_p5 a_p4 a_p3 a_p2 a_p1 a_p0 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0 b_p5 b_p4 b_p3 b_p2 b_p1 b_p0 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 fb_p fb_n ctrl_cosim
+xctrl vdd 0 clk_d rst_n d_dsm a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b12 b11 b10 b9 b8
++ b7 b6 b5 b4 b3 b2 b1 b0 ph1 ph1d rst clk_cmp cl1a_on cl1b_on bit win a_p5
++ a_p4 a_p3 a_p2 a_p1 a_p0 a_n5 a_n4 a_n3 a_n2 a_n1 a_n0 b_p5 b_p4 b_p3 b_p2
++ b_p1 b_p0 b_n5 b_n4 b_n3 b_n2 b_n1 b_n0 fb_p fb_n a_pb5 a_pb4 a_pb3 a_pb2
++ a_pb1 a_pb0 a_nb5 a_nb4 a_nb3 a_nb2 a_nb1 a_nb0 b_pb5 b_pb4 b_pb3 b_pb2
++ b_pb1 b_pb0 b_nb5 b_nb4 b_nb3 b_nb2 b_nb1 b_nb0 fb_pb fb_nb a_d5 a_d4 a_d3
++ a_d2 a_d1 a_d0 b_d5 b_d4 b_d3 b_d2 b_d1 b_d0 fb_d a_db5 a_db4 a_db3 a_db2
++ a_db1 a_db0 b_db5 b_db4 b_db3 b_db2 b_db1 b_db0 fb_db ctrl_cosim
 
 * the slicer drives a standard-cell clock input
 aclk [clk_xo] [clk_d] clock_in
@@ -46,46 +55,55 @@ vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 20n} {vdd})
 rrst rst_src rst_n 1k
 
 * codes, set by the control section
-va9 a9 0 0
-va8 a8 0 0
-va7 a7 0 0
-va6 a6 0 0
-va5 a5 0 0
-va4 a4 0 0
-va3 a3 0 0
-va2 a2 0 0
-va1 a1 0 0
-va0 a0 0 0
+va9  a9  0 0
+va8  a8  0 0
+va7  a7  0 0
+va6  a6  0 0
+va5  a5  0 0
+va4  a4  0 0
+va3  a3  0 0
+va2  a2  0 0
+va1  a1  0 0
+va0  a0  0 0
 vb12 b12 0 0
 vb11 b11 0 0
 vb10 b10 0 0
-vb9 b9 0 0
-vb8 b8 0 0
-vb7 b7 0 0
-vb6 b6 0 0
-vb5 b5 0 0
-vb4 b4 0 0
-vb3 b3 0 0
-vb2 b2 0 0
-vb1 b1 0 0
-vb0 b0 0 0
+vb9  b9  0 0
+vb8  b8  0 0
+vb7  b7  0 0
+vb6  b6  0 0
+vb5  b5  0 0
+vb4  b4  0 0
+vb3  b3  0 0
+vb2  b2  0 0
+vb1  b1  0 0
+vb0  b0  0 0
 
-xunits vdd 0 ia_p ia_n ib_p ib_n vcp vcn unit_replica
-bclocks clocks_node 0 v={clocks}
-rclocks clocks_node 0 1meg
+.csparam clocks_cs = {clocks}
+.csparam trials_cs = {start_trials}
 
 .ic v(xcore.xalc.vfilt) = {vfilt0}
+.ic v(x1) = {x1_ic} v(x2) = {x2_ic} v(xcore.vrep) = {vrep_ic}
 
 * ============================================================================
 * Start state
 * ============================================================================
 
+* First guesses are the state at a motional current peak at tt, so X1 and X2
+* start on their swing and not at the mean.
 .control
-set vfilt_node    = xcore.xalc.vfilt
-set start_current = 146n
-set start_vfilt   = 0.265
-set start_periods = 24
-set start_trials  = 4
+let trials = trials_cs
+set start_trials    = "$&trials"
+set vfilt_node      = xcore.xalc.vfilt
+set start_x1_node   = x1
+set start_x2_node   = x2
+set start_vrep_node = xcore.vrep
+set start_current   = 151n
+set start_vfilt     = 0.265
+set start_x1        = 0.284
+set start_x2        = 0.279
+set start_vrep      = 0.294
+set start_periods   = 24
 .endc
 
 .include $ROOT/benches/include/xo_start.spice
@@ -96,16 +114,26 @@ set start_trials  = 4
 * Codes for mu 0.75 from this operating point
 * ============================================================================
 
-alterparam istart = $start_current
-alterparam vfilt0 = $start_vfilt
-alterparam trel   = 1.5259e-4
+alterparam istart  = $start_current
+alterparam vfilt0  = $start_vfilt
+alterparam x1_ic   = $start_x1
+alterparam x2_ic   = $start_x2
+alterparam vrep_ic = $start_vrep
+alterparam trel    = 1.5259e-4
 reset
 op
 let vsupply = v(vdd)
-let windows = v(clocks_node)
-set clocks  = "$&windows"
+let windows = clocks_cs
+set clocks_s = "$&windows"
 
-let ratio   = (i(v.xunits.vsrc_ia) + i(v.xunits.vsnk_ia))/(i(v.xunits.vsrc_ib) + i(v.xunits.vsnk_ib))
+* Ia and Ib are the currents of the PTAT and VBE/R resistors over their unit
+* counts (4 and 8). The last segment of each string gives the current.
+let r_ptat = @n.xcore.xbias.xr4.nr1[r_dc]
+let r_vbe  = @n.xcore.xbias.xr22.nr1[r_dc]
+let ratio  = (v(xcore.xbias.ptat_r3)/r_ptat/4)/(v(xcore.xbias.vbe_r17)/r_vbe/8)
+set r_ptat_s = "$&r_ptat"
+set r_vbe_s  = "$&r_vbe"
+
 let a_code  = 8
 let b_value = 1 - a_code*ratio
 let b_steps = floor(abs(b_value)*128 + 0.5)
@@ -135,62 +163,180 @@ set b_applied = "$&b_code"
 * Counted window
 * ============================================================================
 
-* reset is released 5 XO periods after the start, and the slicer's phase
-* decides the first rising edge, so the window is found from win
+* Reset is released 5 XO periods after the start, and the slicer's phase
+* decides the first rising edge, so the window is found from win. The run
+* ends after the decision that follows the last counted one.
 let tclk  = 1/32768
-let tstop = (5 + 2 + 16*($clocks + 1))*tclk
+let tstop = (5 + 2 + 16*(windows + 2))*tclk
 let tstep = tclk/100
 set tstop_s = "$&tstop"
 set tstep_s = "$&tstep"
-save bit win vdd x1 x2 i(v.xxtal.vmot) v.xunits.vsrc_ia#branch v.xunits.vsnk_ia#branch
-+ v.xunits.vsrc_ib#branch v.xunits.vsnk_ib#branch
+save bit win d_dsm vdd x1 x2 i(v.xxtal.vmot) xcore.xmod.outp xcore.xmod.outn
++ xcore.xbias.ptat_r3 xcore.xbias.vbe_r17 a_p5 a_n5 b_p5 b_n5
 tran $tstep_s $tstop_s 0 $tstep_s
 
+* ngspice keeps its statistics out of vectors, so they are read back from
+* its print
+rusage rejected > rusage_rejected.txt
+rusage accept > rusage_accept.txt
+set rejected_s = `cut -c23- rusage_rejected.txt`
+set accepted_s = `cut -c23- rusage_accept.txt`
+
+* vectors of the operating point are out of scope from here
+let tclk    = 1/32768
+let windows = $clocks_s
 meas tran supply avg v(vdd) from=0 to=$tstep_s
 let threshold = supply/2
 set threshold_s = "$&threshold"
 meas tran window_start when v(win)=$threshold_s rise=1 td=1.5259e-4
 let tfrom = window_start + 16*tclk + tclk/4
-let tto   = tfrom + $clocks*16*tclk
-let tlast = tto - tclk
-let tfirst_end = window_start + tclk
+let tto   = tfrom + windows*16*tclk
 set tfrom_s = "$&tfrom"
 set tto_s   = "$&tto"
-set tlast_s = "$&tlast"
-set tws_s   = "$&window_start"
-set tfe_s   = "$&tfirst_end"
 
-meas tran ia_src avg i(v.xunits.vsrc_ia) from=$tfrom_s to=$tto_s
-meas tran ia_snk avg i(v.xunits.vsnk_ia) from=$tfrom_s to=$tto_s
-meas tran ib_src avg i(v.xunits.vsrc_ib) from=$tfrom_s to=$tto_s
-meas tran ib_snk avg i(v.xunits.vsnk_ib) from=$tfrom_s to=$tto_s
+meas tran ptat_v avg v(xcore.xbias.ptat_r3) from=$tfrom_s to=$tto_s
+meas tran vbe_v  avg v(xcore.xbias.vbe_r17) from=$tfrom_s to=$tto_s
 meas tran bit_avg avg v(bit) from=$tfrom_s to=$tto_s
-meas tran im_first rms i(v.xxtal.vmot) from=$tws_s to=$tfe_s
-meas tran im_last rms i(v.xxtal.vmot) from=$tlast_s to=$tto_s
-meas tran x1_top max v(x1) from=$tlast_s to=$tto_s
-meas tran x1_bottom min v(x1) from=$tlast_s to=$tto_s
 meas tran x2_trough min v(x2) from=$tfrom_s to=$tto_s
+
+* meas clips its window to the data, so a transient that stopped early
+* must leave the figures unset
+let tlast = time[length(time) - 1]
+let tneed = window_start + (16*windows + 15.5)*tclk
+if tlast < tneed
+  echo "transient stopped at $&tlast s"
+  unlet bit_avg
+end
+
+* ============================================================================
+* Integrator state at each decision
+* ============================================================================
+
+* As in the modulator bench: the state just after the comparator clock
+* rises, the decision half a period later, and the dither units of the next
+* clock in the middle of its steering.
+let state    = v(xcore.xmod.outp) - v(xcore.xmod.outn)
+let dither   = 2*(v(a_p5) + v(a_n5)) + v(b_p5) + v(b_n5)
+let states   = vector(windows + 1)
+let decided  = vector(windows)
+let dithered = vector(windows)
+let count = 0
+dowhile count <= windows
+  let tread = window_start + (16*count + 15)*tclk + 1u
+  let tbit  = tread + tclk/2
+  let tmid  = window_start + (16*count + 26)*tclk
+  set tread_s = "$&tread"
+  set tbit_s  = "$&tbit"
+  set tmid_s  = "$&tmid"
+  meas tran state_at find state at=$tread_s
+  let states[count] = state_at
+  if count < windows
+    meas tran decision find v(d_dsm) at=$tbit_s
+    meas tran dither_at find dither at=$tmid_s
+    let decided[count]  = floor(decision/supply + 0.5)
+    let dithered[count] = floor(dither_at/supply + 0.5)
+  end
+  let count = count + 1
+end
+
+let steps   = states[1,windows] - states[0,windows - 1]
+let ones    = mean(decided)*windows
+let best    = 0
+let swing   = 0
+let state_k = 0
+dowhile state_k < 4
+  let offset  = abs(dithered - state_k)
+  let member  = 1 - offset/(offset + 1e-30)
+  let zeros_k = mean(member*(1 - decided))*windows
+  let ones_k  = mean(member*decided)*windows
+  let least   = zeros_k
+  if ones_k < least
+    let least = ones_k
+  end
+  if least > best
+    let best  = least
+    let swing = mean(steps*member*(1 - decided))*windows/zeros_k - mean(steps*member*decided)*windows/ones_k
+  end
+  let state_k = state_k + 1
+end
+let residue = (states[windows] - states[0])/swing
+
+* ============================================================================
+* Envelope
+* ============================================================================
+
+* Motional current amplitude of each XO period over the counted window,
+* between rising zero crossings, and a straight-line fit over its second
+* half. A dead amplifier loses 1.2 % of amplitude in 128 periods.
+let periods = windows*16
+let edge_first = 0
+meas tran edge_first when i(v.xxtal.vmot)=0 rise=1 td=$tfrom_s
+let amplitude = vector(periods)
+let index = vector(periods)
+let zero_a = edge_first
+let n = 0
+dowhile n < periods
+  let zero_b = zero_a + tclk
+  set za_s = "$&zero_a"
+  set zb_s = "$&zero_b"
+  meas tran zero_next when i(v.xxtal.vmot)=0 rise=1 td=$zb_s
+  let zero_b = zero_next
+  set zb_s = "$&zero_b"
+  meas tran period_rms rms i(v.xxtal.vmot) from=$za_s to=$zb_s
+  let amplitude[n] = period_rms
+  let index[n] = n
+  let zero_a = zero_b
+  let n = n + 1
+end
+let half  = floor(periods/2)
+let xs    = index[half,periods - 1]
+let ys    = amplitude[half,periods - 1]
+let xm    = mean(xs)
+let ym    = mean(ys)
+let slope = mean((xs - xm)*(ys - ym))/mean((xs - xm)^2)
+let envelope_change_pct = slope*half/ym*100
+let amp_ratio = amplitude[periods - 1]/amplitude[0]
+
+* gate amplitude over the last period
+let zlast_a = zero_a - tclk
+set zla_s = "$&zlast_a"
+set zlb_s = "$&zero_a"
+meas tran x1_top max v(x1) from=$zla_s to=$zlb_s
+meas tran x1_bottom min v(x1) from=$zla_s to=$zlb_s
 
 * ============================================================================
 * Figures
 * ============================================================================
 
-let ia_avg       = (ia_src + ia_snk)/2
-let ib_avg       = (ib_src + ib_snk)/2
+let ia_avg       = ptat_v/$r_ptat_s/4
+let ib_avg       = vbe_v/$r_vbe_s/8
 let density      = bit_avg/supply
+let density_rc   = (ones + residue)/windows
 let mu_formula   = (8*ia_avg + $b_applied*ib_avg)/(4*ib_avg) + 0.5
 let bd_error     = density - mu_formula
 let bd_error_abs = abs(bd_error)
-let amp_ratio    = im_last/im_first
+let rc_error     = density_rc - mu_formula
+let rc_error_abs = abs(rc_error)
 let a1_mv        = (x1_top - x1_bottom)/2*1000
 let trough_mv    = x2_trough*1000
+let im_first_na  = amplitude[0]*sqrt(2)*1e9
 echo "b_code = $b_applied"
+echo "ones = $&ones"
 echo "density = $&density"
+echo "density_rc = $&density_rc"
 echo "mu_formula = $&mu_formula"
 echo "bd_error = $&bd_error"
 echo "bd_error_abs = $&bd_error_abs"
+echo "rc_error = $&rc_error"
+echo "rc_error_abs = $&rc_error_abs"
 echo "amp_ratio = $&amp_ratio"
+echo "envelope_change_pct = $&envelope_change_pct"
+echo "im_first_na = $&im_first_na"
 echo "a1_mv = $&a1_mv"
 echo "trough_mv = $&trough_mv"
 echo "start_residual = $start_residual"
+echo "accepted_points = $accepted_s"
+echo "rejected_points = $rejected_s"
+set cpu_s = `ps --no-headers -o times -p $$`
+echo "cpu_seconds = $cpu_s"
 .endc
