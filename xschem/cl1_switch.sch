@@ -128,3 +128,27 @@ C {sg13g2_pr/cap_cmim.sym} 400 1080 0 0 {name=C4 model=cap_cmim w=18.25u l=18.25
 C {lab_pin.sym} 400 1050 0 0 {name=l71 lab=TY}
 C {lab_pin.sym} 400 1110 0 0 {name=l72 lab=VSS}
 T {C_LXB 0.5 pF} 340 1140 0 0 0.2 0.2 {}
+C {capa.sym} 800 1080 0 0 {name=C5 m=1 value=5f}
+C {lab_pin.sym} 800 1050 0 0 {name=lc5p lab=GAB}
+C {lab_pin.sym} 800 1110 0 0 {name=lc5m lab=VSS}
+T {5 fF, local wire and gates} 740 1140 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1080 0 0 {name=C6 m=1 value=10f}
+C {lab_pin.sym} 1200 1050 0 0 {name=lc6p lab=GA}
+C {lab_pin.sym} 1200 1110 0 0 {name=lc6m lab=VSS}
+T {10 fF, wire to two switches} 1140 1140 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1080 0 0 {name=C7 m=1 value=10f}
+C {lab_pin.sym} 1600 1050 0 0 {name=lc7p lab=GBB}
+C {lab_pin.sym} 1600 1110 0 0 {name=lc7m lab=VSS}
+T {10 fF, wire to four precharges} 1540 1140 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1080 0 0 {name=C8 m=1 value=10f}
+C {lab_pin.sym} 2000 1050 0 0 {name=lc8p lab=GB}
+C {lab_pin.sym} 2000 1110 0 0 {name=lc8m lab=VSS}
+T {10 fF, wire to two switches} 1940 1140 0 0 0.2 0.2 {}
+C {capa.sym} 0 1440 0 0 {name=C9 m=1 value=20f}
+C {lab_pin.sym} 0 1410 0 0 {name=lc9p lab=CL1A_ON}
+C {lab_pin.sym} 0 1470 0 0 {name=lc9m lab=VSS}
+T {20 fF, route from the logic} -60 1500 0 0 0.2 0.2 {}
+C {capa.sym} 400 1440 0 0 {name=C10 m=1 value=20f}
+C {lab_pin.sym} 400 1410 0 0 {name=lc10p lab=CL1B_ON}
+C {lab_pin.sym} 400 1470 0 0 {name=lc10m lab=VSS}
+T {20 fF, route from the logic} 340 1500 0 0 0.2 0.2 {}

@@ -117,3 +117,46 @@ C {sg13g2_pr/cap_cmim.sym} 400 1080 0 0 {name=C2 model=cap_cmim w=26u l=26u m=1 
 C {lab_pin.sym} 400 1050 0 0 {name=l71 lab=VPS}
 C {lab_pin.sym} 400 1110 0 0 {name=l72 lab=VDD}
 T {1 pF, the same for M9} 340 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1080 0 0 {name=C4 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1050 0 0 {name=lc4p lab=P2}
+C {lab_pin.sym} 800 1110 0 0 {name=lc4m lab=VDD}
+T {100 fF rail reservoir} 740 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1080 0 0 {name=C5 model=cap_cmim w=8.1u l=8.1u m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1050 0 0 {name=lc5p lab=N2}
+C {lab_pin.sym} 1200 1110 0 0 {name=lc5m lab=VSS}
+T {100 fF rail reservoir} 1140 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1080 0 0 {name=C6 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1050 0 0 {name=lc6p lab=O2}
+C {lab_pin.sym} 1600 1110 0 0 {name=lc6m lab=VSS}
+T {20 fF edge load} 1540 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1080 0 0 {name=C7 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1050 0 0 {name=lc7p lab=O3}
+C {lab_pin.sym} 2000 1110 0 0 {name=lc7m lab=VSS}
+T {20 fF edge load} 1940 1140 0 0 0.2 0.2 {}
+T {The reservoirs and edge loads keep every edge of the chain over several
+time steps. With only a few fF on these nets the PSP103 iterate went to
+NaN within one step and the transient stopped.} 1540 1170 0 0 0.2 0.2 {}
+C {capa.sym} 0 1440 0 0 {name=C8 m=1 value=5f}
+C {lab_pin.sym} 0 1410 0 0 {name=lc8p lab=O1}
+C {lab_pin.sym} 0 1470 0 0 {name=lc8m lab=VSS}
+T {5 fF, drains and two gates} -60 1500 0 0 0.2 0.2 {}
+C {capa.sym} 400 1440 0 0 {name=C9 m=1 value=10f}
+C {lab_pin.sym} 400 1410 0 0 {name=lc9p lab=P2}
+C {lab_pin.sym} 400 1470 0 0 {name=lc9m lab=VSS}
+T {10 fF, eight drain fingers} 340 1500 0 0 0.2 0.2 {}
+C {capa.sym} 800 1440 0 0 {name=C10 m=1 value=10f}
+C {lab_pin.sym} 800 1410 0 0 {name=lc10p lab=N2}
+C {lab_pin.sym} 800 1470 0 0 {name=lc10m lab=VSS}
+T {10 fF, eight drain fingers} 740 1500 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1440 0 0 {name=C11 m=1 value=5f}
+C {lab_pin.sym} 1200 1410 0 0 {name=lc11p lab=O2}
+C {lab_pin.sym} 1200 1470 0 0 {name=lc11m lab=VSS}
+T {5 fF, local wire and gates} 1140 1500 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1440 0 0 {name=C12 m=1 value=5f}
+C {lab_pin.sym} 1600 1410 0 0 {name=lc12p lab=O3}
+C {lab_pin.sym} 1600 1470 0 0 {name=lc12m lab=VSS}
+T {5 fF, local wire and gates} 1540 1500 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1440 0 0 {name=C13 m=1 value=20f}
+C {lab_pin.sym} 2000 1410 0 0 {name=lc13p lab=CLK_XO}
+C {lab_pin.sym} 2000 1470 0 0 {name=lc13m lab=VSS}
+T {20 fF, route to the logic} 1940 1500 0 0 0.2 0.2 {}
