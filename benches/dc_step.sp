@@ -108,6 +108,15 @@ let tstep = tclk/100
 set tstep_s = "$&tstep"
 save x2 cl1a_on cl1b_on clk_xo vdd
 tran $tstep_s $tstop_s 0 $tstep_s
+
+* The statistics of the main transient alone, since reset clears them.
+* ngspice keeps them out of vectors, so they are read back from its print.
+rusage rejected > rusage_rejected.txt
+rusage accept > rusage_accept.txt
+set rejected_s = `cut -c23- rusage_rejected.txt`
+set accepted_s = `cut -c23- rusage_accept.txt`
+let tran_end_ms = time[length(time) - 1]*1000
+
 meas tran supply avg v(vdd) from=0 to=$tstep_s
 let threshold = supply/2
 set threshold_s = "$&threshold"
@@ -168,4 +177,9 @@ echo "step_adjacent_mv = $&worst_adjacent"
 echo "step_settled_mv = $&worst_settled"
 echo "step_mv = $&step_mv"
 echo "start_residual = $start_residual"
+echo "tran_end_ms = $&tran_end_ms"
+echo "accepted_points = $accepted_s"
+echo "rejected_points = $rejected_s"
+set cpu_s = `ps --no-headers -o times -p $$`
+echo "cpu_seconds = $cpu_s"
 .endc
