@@ -2,6 +2,9 @@
 # Makefile    Builds netlists, logic models and benches
 # ----------------------------------------------------------------------------
 
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD      := build
 CELLS      := bias_npn xo_pierce xo_alc xo_slicer cl1_switch dac_array integrator comparator
@@ -11,7 +14,7 @@ NETLISTS   := $(CELLS:%=$(BUILD)/xschem/%.spice)
 # Top targets
 # ============================================================================
 
-.PHONY: all netlists cosim synth setup test whole long clean
+.PHONY: all netlists cosim synth setup test whole signoff-full signoff-whole clean
 all: netlists cosim synth
 
 setup:
@@ -20,17 +23,27 @@ setup:
 test: all setup
 	python3 -m pytest -q tests
 
-# whole circuit at typical, crystal at its steady amplitude
+# whole circuit at typical with its crystal; WHOLE_CLOCKS=256 for the long run
+WHOLE_CLOCKS ?= 8
 whole: all
-	signoff sim benches/long.toml tcxo_short --corner tt
+	signoff sim signoff/elmtick.toml tcxo_smoke --corner tt --at clocks=$(WHOLE_CLOCKS) \
+	    --out $(BUILD)/whole | tee $(BUILD)/whole.log
 
-# benches too long for CI, each at typical
-LONG_BENCHES := modulator power tcxo_short tcxo_long
-long: all
-	@mkdir -p $(BUILD)/long
-	for bench in $(LONG_BENCHES); do \
-	    signoff sim benches/long.toml $$bench --corner tt | tee $(BUILD)/long/$$bench.tt.log; \
-	done
+# Long sets, each run named by its commit, so the tree must be clean.
+CLEAN_TREE = test -z "$$(git status --porcelain)" || \
+	{ echo "make: commit or stash the changes first, a long run names its commit" >&2; exit 1; }
+
+signoff-full:
+	@$(CLEAN_TREE)
+	$(MAKE) all
+	signoff run signoff/elmtick.toml -D variant=full --out $(BUILD)/signoff/full \
+	    | tee $(BUILD)/full.signoff.log
+
+signoff-whole:
+	@$(CLEAN_TREE)
+	$(MAKE) all
+	signoff run signoff/elmtick.toml -D variant=whole --out $(BUILD)/signoff/whole \
+	    | tee $(BUILD)/whole.signoff.log
 
 netlists: $(NETLISTS)
 

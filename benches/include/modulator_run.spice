@@ -83,6 +83,11 @@ rclocks clocks_node 0 1meg
 * Looser absolute tolerances keep the decisions and the integrator state
 * within 0.2 mV at about 0.65 of the CPU. The crystal benches cannot take them.
 .options abstol=1e-11 vntol=1e-5
+* The comparator's regenerative edges fall between breakpoints, and a step
+* that crosses a few-fF node whole throws the kit's PSP103 iterate to NaN.
+* A charge tolerance of 1e-16 C makes the step control see those edges, at
+* about twice the CPU. The bench has no start search for it to upset.
+.options chgtol=1e-16
 
 .control
 save bit win d_dsm vdd mu_node clocks_node xmod.outp xmod.outn xbias.ptat_r3
@@ -190,8 +195,8 @@ meas tran vdd_avg avg v(vdd) from=$tfrom_s to=$tto_s
 let tlast = time[length(time) - 1]
 let tneed = window_start + (16*windows + 15.5)*tclk
 if tlast < tneed
-  echo "transient stopped at $&tlast s"
-  unlet bit_avg
+  echo "transient stopped at $&tlast s, no figures"
+  quit 1
 end
 
 * ============================================================================

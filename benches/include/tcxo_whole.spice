@@ -204,8 +204,8 @@ meas tran x2_trough min v(x2) from=$tfrom_s to=$tto_s
 let tlast = time[length(time) - 1]
 let tneed = window_start + (16*windows + 15.5)*tclk
 if tlast < tneed
-  echo "transient stopped at $&tlast s"
-  unlet bit_avg
+  echo "transient stopped at $&tlast s, no figures"
+  quit 1
 end
 
 * ============================================================================
