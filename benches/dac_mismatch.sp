@@ -105,6 +105,13 @@ rmu mu_node 0 1meg
 * The default reltol moved the density error by 3e-4 between solutions.
 .options reltol=1e-4
 
+* Without a first guess the bias cell's operating point failed in one of 20
+* samples at ss_cold and at ff_hot. The values are those of tt.
+.nodeset v(ia_p)={vdd - 0.316} v(ib_p)={vdd - 0.316} v(vcp)={vdd - 0.605}
+.nodeset v(ia_n)=0.143 v(ib_n)=0.145 v(vcn)=0.275
+.nodeset v(xbias.vbe1)=0.558 v(xbias.vbe3)=0.463 v(xbias.vbe_gate)={vdd - 0.305}
+.nodeset v(xbias.ptat_emitter)=0.054 v(xbias.start)={vdd}
+
 .control
 set num_threads=1
 
@@ -171,9 +178,8 @@ alter vcd dc = $&state_dither
 
 * Steps: 0 all groups to DUMP, 1 the a groups, 2 the a and b groups, 3 the
 * dither unit of array B alone, 4 and 5 the feedback pair to OUTP and OUTN.
-* A separate operating point for each step failed now and then at ss_cold
-* and fell back to a transient one with the bias loop off, so the steps are
-* one sweep, each started from the solution before it.
+* Separate operating points for the steps failed now and then at ss_cold,
+* so the steps are one sweep, each started from the solution before it.
 dc vstep 0 5 0.05
 let differential = (i(voutp) - i(voutn))/2
 let points = length(differential)
@@ -255,6 +261,8 @@ let ratio_op_ppm   = 1e6*(ratio_op/ratio - 1)
 
 let ia_na       = ia*1e9
 let ib_na       = ib*1e9
+let i_a_na      = i_a*1e9
+let i_b_na      = i_b*1e9
 let i_code_na   = i_code*1e9
 let i_fb_na     = i_fb*1e9
 let i_dump_pa   = i_dump*1e12
@@ -264,6 +272,8 @@ echo "ib_na = $&ib_na"
 echo "ratio = $&ratio"
 echo "a_code = $&a_code"
 echo "b_code = $&b_code"
+echo "i_a_na = $&i_a_na"
+echo "i_b_na = $&i_b_na"
 echo "i_code_na = $&i_code_na"
 echo "i_fb_na = $&i_fb_na"
 echo "i_dither_na = $&i_dither_na"

@@ -107,3 +107,17 @@ Each failure met while designing is kept here with its cause and fix. The figure
 **Timestep too small at the first falling XO edge.** With 10 us steps, gear stopped at 15.26 us in the bias cell's npn13G2, where PH1D first rises. Fix: 2.5 us maximum step.
 
 **Random aborts deep into the run (open).** Full runs at tt stopped with 'timestep too small' at 70 ms (mu 0.75, clock 142, as clk_cmp and PH2D fall) and 23 ms (mu 0.5, clock 46, in the bias cell's npn13G2 as the steering ends). A kick through IBIAS_OTA into the bias loop is suspected. An 8-clock run at mu 0.75 showed the loop working: the feedback polarity is right, every clock's change of the differential state equals 0.0960 V for each Ib-clock of net current against 0.0966 V from 2 Ib 8 T / C_INT, the outputs stay within 0.43 to 0.85 V, and D_DSM settles 146 ns after the comparator clock rises.
+
+## 8. DAC mismatch check
+
+**Operating points failed at the extremes.** With one `op` for each steering state, the nominal run at ss_cold fell back to a transient operating point in one state, where the feedback pair gave almost no current, so the measured feedback was half of 2 Ib and the density error read 0.24. With the states as one sweep, the sweep's first solution still failed gmin and source stepping in one of 20 samples at ss_cold and at ff_hot. Fix: the gate lines ramp linearly between the states of one DC sweep, so each state starts from the solution before it, the bias nodes carry their tt values as nodesets, and `benches/dac_mismatch.sp` prints no figure when the codes miss the target by more than 1/256 or the feedback pair is more than 20 % away from 2 Ib.
+
+**The DAC's Ib unit does not follow the VBE/R resistor (open).** Against the resistor currents that the formula uses, the Ib units of the DAC scatter with a sigma of about 3 %, and at a = +8 the density moves by about 2 for each unit of ratio error. In single samples the current of M13 (0.5/5 um) was 8 % below and 4.5 % above one eighth of M11's, and the IB_N line followed it. The Ia units are also below the PTAT resistor current by 1.9 % (ss_cold) to 4.6 % (ff_hot), because the resistor carries Q2's base current as well, which gives a static error of -0.026 at tt without mismatch. The table lists the 20-sample figures of dac_mismatch. The ratio error is the DAC's Ia/Ib unit ratio against the resistors', and the residual is the error left once that ratio term is removed.
+
+| Corner | sigma of dac_error | mean of dac_error | sigma of ratio error | sigma of residual | dac_error without mismatch |
+|---|---|---|---|---|---|
+| tt | 0.062 | -0.004 | 3.2 % | 0.007 | -0.026 |
+| ss_cold | 0.056 | +0.006 | 3.4 % | 0.006 | -0.015 |
+| ff_hot | 0.074 | -0.013 | 2.8 % | 0.008 | -0.039 |
+
+The DAC's own groups are within the 0.01 limit. The row needs M11 and M13 of bias_npn sized like the DAC units (about 180 um² for each unit), and Q2's base current kept out of Ia or out of its resistor.
