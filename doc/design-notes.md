@@ -112,7 +112,7 @@ Each failure met while designing is kept here with its cause and fix. The figure
 
 **Operating points failed at the extremes.** With one `op` for each steering state, the nominal run at ss_cold fell back to a transient operating point in one state, where the feedback pair gave almost no current, so the measured feedback was half of 2 Ib and the density error read 0.24. With the states as one sweep, the sweep's first solution still failed gmin and source stepping in one of 20 samples at ss_cold and at ff_hot. Fix: the gate lines ramp linearly between the states of one DC sweep, so each state starts from the solution before it, the bias nodes carry their tt values as nodesets, and `benches/dac_mismatch.sp` prints no figure when the codes miss the target by more than 1/256 or the feedback pair is more than 20 % away from 2 Ib.
 
-**The DAC's Ib unit does not follow the VBE/R resistor (open).** Against the resistor currents that the formula uses, the Ib units of the DAC scatter with a sigma of about 3 %, and at a = +8 the density moves by about 2 for each unit of ratio error. In single samples the current of M13 (0.5/5 um) was 8 % below and 4.5 % above one eighth of M11's, and the IB_N line followed it. The Ia units are also below the PTAT resistor current by 1.9 % (ss_cold) to 4.6 % (ff_hot), because the resistor carries Q2's base current as well, which gives a static error of -0.026 at tt without mismatch. The table lists the 20-sample figures of dac_mismatch. The ratio error is the DAC's Ia/Ib unit ratio against the resistors', and the residual is the error left once that ratio term is removed.
+**The DAC's Ib unit does not follow the VBE/R resistor (open).** Against the resistor currents that the formula uses, the Ib units of the DAC scatter with a sigma of about 3 %, and at a = +8 the density moves by about 2 for each unit of ratio error. In single samples the current of M13 (0.5/5 um) was 8 % below and 4.5 % above one eighth of M11's, and the IB_N line followed it. The Ia units are also below the PTAT resistor current, by 3.1 % at tt, 1.9 % at ss_cold and 4.6 % at ff_hot, and the Ib units by 1.8 % at tt, which gives a static error of -0.026 at tt without mismatch. Only 0.26 % of the Ia part is Q2's base current (beta of 378 at tt in an operating point of the bias cell). The rest is not traced yet. The gate tunnelling of the unit gates on IA_P and IA_N, which the PTAT collector supplies in place of the diode M2, is the next suspect. The table lists the 20-sample figures of dac_mismatch. The ratio error is the DAC's Ia/Ib unit ratio against the resistors', and the residual is the error left once that ratio term is removed.
 
 | Corner | sigma of dac_error | mean of dac_error | sigma of ratio error | sigma of residual | dac_error without mismatch |
 |---|---|---|---|---|---|
@@ -120,4 +120,4 @@ Each failure met while designing is kept here with its cause and fix. The figure
 | ss_cold | 0.056 | +0.006 | 3.4 % | 0.006 | -0.015 |
 | ff_hot | 0.074 | -0.013 | 2.8 % | 0.008 | -0.039 |
 
-The DAC's own groups are within the 0.01 limit. The row needs M11 and M13 of bias_npn sized like the DAC units (about 180 um² for each unit), and Q2's base current kept out of Ia or out of its resistor.
+The DAC's own groups are within the 0.01 limit. The row needs M11 and M13 of bias_npn sized like the DAC units (about 180 um² for each unit), and the static part needs the unit gate lines driven so that their leakage and Q2's base current do not come out of the defining currents.
