@@ -4,6 +4,6 @@ Elmtick tcxo_short bench
 * ----------------------------------------------------------------------------
 
 .param clocks       = 128
-.param start_trials = 6
+.param start_trials = 4
 
 .include $ROOT/benches/include/tcxo_whole.spice

@@ -4,6 +4,6 @@ Elmtick tcxo_smoke bench
 * ----------------------------------------------------------------------------
 
 .param clocks       = 8
-.param start_trials = 6
+.param start_trials = 4
 
 .include $ROOT/benches/include/tcxo_whole.spice

@@ -91,7 +91,92 @@ The architecture was reviewed against the specification before design, by workin
      - bias_start ramps the supply in 1 ms and in 1 s, with the DAC's gates as load, and reports the worse of the two.
      - bias_start at every corner.
 
-2. Cost of the benches
+2. Review of the first circuit and of the bench sets
+===================================================
+
+The first circuit was reviewed as transistors, and the split of the benches into sets was reviewed after it. The table keeps the review's numbering. Runs named here are listed in ``doc/long-runs.md`` or were made in CI, and a row marked *pending* stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - With xo_alc stealing all it can, the Pierce current bottoms out at 33 nA at ff_hot, because the ALC's output mirror leaks 8 nA with its gate near 0 V. The regulator reaches the critical gain only above mu 0.83, and below it the drain clips (91 mV trough, 28 mV step).
+     - blocks dc_step and the drain trough at ff_hot
+     - None yet. The regulator must reach about 1 % of full bias when hot, by a series cut-off or a less leaky mirror, with the PTAT full scale capped.
+     - dc_step at ff_hot (28.0 mV adjacent in a design run, pending) and the drain_trough row of tcxo_smoke at every corner (pending).
+   * - 13
+     - The formula took Ia/Ib from a replica unit with its own mismatch, worth a sigma of 0.011 at a = 8.
+     - fails bit_density_mismatch
+     - The modulator, smoke and whole-circuit benches take Ia and Ib from the bias cell's PTAT and VBE/R resistor strings over their unit counts (4 and 8). This showed that the DAC's units run below the defining currents (Ia by 3.1 %, Ib by 1.8 % at tt) and that the Ib units follow M13 of bias_npn with a ratio sigma of about 3 %.
+     - dac_mismatch_sigma at every corner in CI (0.056 to 0.074, pending) and the modulator's bit_density rows in the design runs.
+   * - 14
+     - At ff_hot the 12u/0.3 and 8u/0.3 C_L1 switches leak 6 and 4 nA into X2 in state 1 only, which moves both DC levels by 8 to 10 mV.
+     - degrades dc_step at ff_hot
+     - None yet. Shorter switches and equal dummy gate area driven the other way are planned.
+     - dc_step at ff_hot (pending).
+   * - 15
+     - DIBL of the 0.45/0.13 amplifier moves the DC level with the drain swing by 5 to 6.5 mV at ff_hot.
+     - degrades dc_step
+     - None yet. A cascode on the drain, or a longer device with its threshold set another way.
+     - dc_step at every corner (pending).
+   * - 16
+     - VREP is AC-grounded by the precharge capacitors only in state 0, so the slicer's crossings move with the state and about 5 mV are left at tt.
+     - degrades dc_step at tt and ss_cold
+     - None yet. A fixed capacitor on the reference in every state, or a separately filtered copy for the slicer, then C_L1B retuned.
+     - dc_step at every corner (pending).
+   * - 17
+     - Long transients stopped with 'timestep too small' at free-running edges, because the kit's PSP103 has no Newton limiting.
+     - blocks every long row
+     - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load. Stack nodes of the comparator's set-reset stage carry 10 fF and its outputs 50 fF MIM capacitors. The logic's outputs reach the switches as cell edges. Each long bench prints its rejected time points.
+     - dc_step runs to its end at every corner in CI. The 256-clock modulator runs at tt are listed in ``doc/long-runs.md``.
+   * - 18
+     - The plan assumed 1 to 3 us for a device evaluation, against 11 us measured, so a full sign-off was near 55 core-hours.
+     - blocks CI and the full sign-off
+     - Three bench sets (ci, full, whole), the DAC's switch decode moved into the logic, bridges in place of buffer cells, two fewer logic edges per modulator clock, and the modulator-only tolerances.
+     - The CPU total that ``.ci/run`` prints, and the README's bench table.
+   * - 19
+     - The whole-circuit benches used a vector out of scope after the transient, so they would end without figures.
+     - blocks the whole-circuit rows
+     - The benches take every value they need after the transient from variables set before it, and quit without figures when the transient ends early.
+     - tcxo_smoke prints its figures at every corner in CI.
+   * - 20
+     - The comparator was clocked on the edge that ends the steering, so it sampled the integrator while the DAC's turn-off transient was still moving.
+     - degrades bit_density
+     - The comparator is clocked at the rising XO edge after the steering ends, half a period later.
+     - The modulator bench at tt (design runs) and modulator_smoke at every corner in CI. The logic bench's check of the phase order is not built yet.
+   * - 21
+     - With bit_density pending for CPU, a 1.5 % unit-ratio error would leave CI green, because a plain 32-clock count resolves only 1/32.
+     - blocks the rule on met rows
+     - The CI smoke benches report the density corrected by the integrator's change of state, held to 0.01, and a 20-seed operating-point check holds the DAC's static mismatch.
+     - modulator_smoke_density, tcxo_smoke_density and dac_mismatch_sigma at every corner in CI.
+   * - 22
+     - The CI rows at their targets added to about 210 core-minutes before build, flow, layout checks and faults.
+     - blocks CI on a 2-core machine
+     - ``.ci/run`` prints its CPU and fails above 200 core-minutes, and power runs in the full set.
+     - The CPU total that ``.ci/run`` prints.
+   * - 23
+     - tcxo_long with the cure comes to about 260 to 315 minutes, so a full set with it would not fit a day.
+     - blocks the long runs
+     - tcxo_long runs only in the whole set, the release run.
+     - The README's bench table.
+   * - 24
+     - Over 128 XO periods a dead amplifier loses only 1.2 % of amplitude, inside a 2 % start tolerance, and an 8-clock density has a quantum of about 0.13.
+     - blocks the whole-circuit check in CI
+     - tcxo_smoke starts within 0.2 %, holds the envelope's change over its second half to -0.3 %, and reports the residue-corrected density.
+     - tcxo_smoke_start, tcxo_smoke_envelope and tcxo_smoke_density at every corner in CI.
+   * - 25
+     - The work orders were each too large for one step.
+     - blocks progress
+     - Six steps, each with at most one long run.
+     - Each step's landing.
+
+3. Cost of the benches
 ======================
 
 The architecture's CI budget assumed about 1.1 us for each device evaluation. On this machine the kit's PSP model costs about 11 us for each evaluation and about 4.5 Newton iterations for each time point, so a time point of the modulator bench costs about 20 ms. These figures come from design runs of the modulator deck at tt on the schematic, which ``doc/long-runs.md`` lists. Section 5 of the README gives the measured figures and the benches that CI cannot hold.

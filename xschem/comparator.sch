@@ -195,7 +195,7 @@ C {lab_pin.sym} 2120 1220 0 1 {name=l129 sig_type=std_logic lab=QBX}
 C {lab_pin.sym} 2080 1250 0 0 {name=l130 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2120 1280 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 1250 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {Wire loads} -60 1545 0 0 0.4 0.4 {}
+T {Wire loads and set-reset capacitors} -60 1545 0 0 0.4 0.4 {}
 C {capa.sym} 0 1655 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 1625 0 0 {name=lw1 lab=CLKB}
 C {lab_pin.sym} 0 1685 0 0 {name=lw2 lab=VSS}
@@ -208,39 +208,39 @@ C {capa.sym} 600 1655 0 0 {name=CW3 m=1 value=5f footprint=1206 device="ceramic 
 C {lab_pin.sym} 600 1625 0 0 {name=lw5 lab=TAIL1}
 C {lab_pin.sym} 600 1685 0 0 {name=lw6 lab=VSS}
 T {input tail} 540 1715 0 0 0.2 0.2 {}
-C {capa.sym} 900 1655 0 0 {name=CW4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 900 1655 0 0 {name=CW4 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 900 1625 0 0 {name=lw7 lab=TAILX}
 C {lab_pin.sym} 900 1685 0 0 {name=lw8 lab=VSS}
-T {tail stack} 840 1715 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1655 0 0 {name=CW5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {stack node, 10 fF} 840 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1655 0 0 {name=CSR1 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1625 0 0 {name=lw9 lab=SETB}
 C {lab_pin.sym} 1200 1685 0 0 {name=lw10 lab=VSS}
-T {set line} 1140 1715 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1655 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {50 fF, slows the set-reset edges} 1140 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1655 0 0 {name=CSR2 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1625 0 0 {name=lw11 lab=RSTB}
 C {lab_pin.sym} 1500 1685 0 0 {name=lw12 lab=VSS}
-T {reset line} 1440 1715 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1655 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {50 fF, slows the set-reset edges} 1440 1715 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1655 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 1625 0 0 {name=lw13 lab=SX}
 C {lab_pin.sym} 1800 1685 0 0 {name=lw14 lab=VSS}
-T {stack} 1740 1715 0 0 0.2 0.2 {}
-C {capa.sym} 2100 1655 0 0 {name=CW8 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {stack node, 10 fF} 1740 1715 0 0 0.2 0.2 {}
+C {capa.sym} 2100 1655 0 0 {name=CW8 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2100 1625 0 0 {name=lw15 lab=RX}
 C {lab_pin.sym} 2100 1685 0 0 {name=lw16 lab=VSS}
-T {stack} 2040 1715 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1655 0 0 {name=CW9 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {stack node, 10 fF} 2040 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1655 0 0 {name=CSR3 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1625 0 0 {name=lw17 lab=Q}
 C {lab_pin.sym} 2400 1685 0 0 {name=lw18 lab=VSS}
-T {output wire} 2340 1715 0 0 0.2 0.2 {}
-C {capa.sym} 2700 1655 0 0 {name=CW10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+T {50 fF, slows the set-reset edges} 2340 1715 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1655 0 0 {name=CSR4 model=cap_cmim w=5.8e-6 l=5.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1625 0 0 {name=lw19 lab=QB}
 C {lab_pin.sym} 2700 1685 0 0 {name=lw20 lab=VSS}
-T {latch node} 2640 1715 0 0 0.2 0.2 {}
-C {capa.sym} 3000 1655 0 0 {name=CW11 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {50 fF, slows the set-reset edges} 2640 1715 0 0 0.2 0.2 {}
+C {capa.sym} 3000 1655 0 0 {name=CW11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3000 1625 0 0 {name=lw21 lab=QX}
 C {lab_pin.sym} 3000 1685 0 0 {name=lw22 lab=VSS}
-T {stack} 2940 1715 0 0 0.2 0.2 {}
-C {capa.sym} 3300 1655 0 0 {name=CW12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {stack node, 10 fF} 2940 1715 0 0 0.2 0.2 {}
+C {capa.sym} 3300 1655 0 0 {name=CW12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 3300 1625 0 0 {name=lw23 lab=QBX}
 C {lab_pin.sym} 3300 1685 0 0 {name=lw24 lab=VSS}
-T {stack} 3240 1715 0 0 0.2 0.2 {}
+T {stack node, 10 fF} 3240 1715 0 0 0.2 0.2 {}

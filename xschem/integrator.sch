@@ -283,11 +283,11 @@ C {capa.sym} 1200 2390 0 0 {name=CW5 m=1 value=10f footprint=1206 device="cerami
 C {lab_pin.sym} 1200 2360 0 0 {name=lw9 lab=RSTB}
 C {lab_pin.sym} 1200 2420 0 0 {name=lw10 lab=VSS}
 T {switch gate line} 1140 2450 0 0 0.2 0.2 {}
-C {capa.sym} 1500 2390 0 0 {name=CW6 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {capa.sym} 1500 2390 0 0 {name=CW6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 2360 0 0 {name=lw11 lab=NOR1}
 C {lab_pin.sym} 1500 2420 0 0 {name=lw12 lab=VSS}
-T {stack} 1440 2450 0 0 0.2 0.2 {}
-C {capa.sym} 1800 2390 0 0 {name=CW7 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+T {stack node, 10 fF} 1440 2450 0 0 0.2 0.2 {}
+C {capa.sym} 1800 2390 0 0 {name=CW7 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1800 2360 0 0 {name=lw13 lab=NAND1}
 C {lab_pin.sym} 1800 2420 0 0 {name=lw14 lab=VSS}
-T {stack} 1740 2450 0 0 0.2 0.2 {}
+T {stack node, 10 fF} 1740 2450 0 0 0.2 0.2 {}

@@ -83,11 +83,6 @@ rclocks clocks_node 0 1meg
 * Looser absolute tolerances keep the decisions and the integrator state
 * within 0.2 mV at about 0.65 of the CPU. The crystal benches cannot take them.
 .options abstol=1e-11 vntol=1e-5
-* The comparator's regenerative edges fall between breakpoints, and a step
-* that crosses a few-fF node whole throws the kit's PSP103 iterate to NaN.
-* A charge tolerance of 1e-16 C makes the step control see those edges, at
-* about twice the CPU. The bench has no start search for it to upset.
-.options chgtol=1e-16
 
 .control
 save bit win d_dsm vdd mu_node clocks_node xmod.outp xmod.outn xbias.ptat_r3
