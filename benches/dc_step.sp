@@ -71,20 +71,39 @@ rpat pat_src d_dsm 1k
 * Start state
 * ============================================================================
 
-* First guesses are the state at a motional current peak at tt, so X1 and X2
-* start on their swing and not at the mean.
+* First guesses are the state at a motional current peak at each corner,
+* which the supply tells apart, so X1 and X2 start on their swing and not at
+* the mean. The ss_cold and ff_hot states are far from the tt one (X1 about
+* 0.1 V higher at ss_cold and lower at ff_hot), and a search from the tt
+* state does not reach them.
 .control
 set vfilt_node      = xalc.vfilt
 set start_x1_node   = x1
 set start_x2_node   = x2
 set start_vrep_node = vrep
-set start_current   = 151n
-set start_vfilt     = 0.265
-set start_x1        = 0.284
-set start_x2        = 0.279
-set start_vrep      = 0.294
 set start_periods   = 24
 set start_trials    = 4
+
+let start_supply = @vdd[dc]
+set start_current = 151n
+set start_vfilt   = 0.265
+set start_x1      = 0.284
+set start_x2      = 0.279
+set start_vrep    = 0.294
+if start_supply < 1.14
+  set start_current = 195.0n
+  set start_vfilt   = 0.3822
+  set start_x1      = 0.3630
+  set start_x2      = 0.3570
+  set start_vrep    = 0.3733
+end
+if start_supply > 1.26
+  set start_current = 224.8n
+  set start_vfilt   = 0.1905
+  set start_x1      = 0.1692
+  set start_x2      = 0.1834
+  set start_vrep    = 0.1856
+end
 .endc
 
 .include $ROOT/benches/include/xo_start.spice

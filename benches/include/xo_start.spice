@@ -52,6 +52,7 @@ while $search_k < $start_trials
   let search_n    = $start_periods - 3
   let search_x    = vector(search_n)
   let search_y    = vector(search_n)
+  let search_w    = vector(search_n)
   let search_edge = 2
   while search_edge < search_n + 2
     let search_next_edge = search_edge + 1
@@ -60,13 +61,17 @@ while $search_k < $start_trials
     set search_ca_s = "$&search_ca"
     set search_cb_s = "$&search_cb"
     meas tran search_rms rms i(v.xxtal.vmot) from=$search_ca_s to=$search_cb_s
+    meas tran search_vfw avg v($vfilt_node) from=$search_ca_s to=$search_cb_s
     let search_x[search_edge - 2] = search_edge
     let search_y[search_edge - 2] = ln(search_rms)
+    let search_w[search_edge - 2] = search_vfw
     let search_edge = search_edge + 1
   end
   let search_xm = mean(search_x)
   let search_ym = mean(search_y)
   let search_g  = mean((search_x - search_xm)*(search_y - search_ym))/mean((search_x - search_xm)^2)
+  let search_wm = mean(search_w)
+  let search_d  = mean((search_x - search_xm)*(search_w - search_wm))/mean((search_x - search_xm)^2)
   let search_c0 = search_ca
   let search_c3 = search_cb
   set search_c0_s = "$&search_c0"
@@ -83,7 +88,7 @@ while $search_k < $start_trials
     let search_new = search_i - search_g*(search_i - $search_i_old)/(search_g - $search_g_old)
   end
   let search_res = abs(search_new - search_i)/search_new
-  echo "start trial $search_k: current $start_current growth $&search_g filter $&search_vfend"
+  echo "start trial $search_k: current $start_current growth $&search_g filter $&search_wm drift $&search_d"
   set search_i_old   = "$&search_i"
   set search_g_old   = "$&search_g"
   set start_growth   = "$&search_g"
