@@ -81,7 +81,7 @@ set vfilt_node      = xalc.vfilt
 set start_x1_node   = x1
 set start_x2_node   = x2
 set start_vrep_node = vrep
-set start_periods   = 24
+set start_periods   = 32
 set start_trials    = 4
 
 let start_supply = @vdd[dc]
