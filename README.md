@@ -105,7 +105,7 @@ Each time point of the whole modulator costs about 20 ms here, because the kit's
 | pierce_ac | 3 | about 1.5 min |
 | ota_loop | 3 | 16 s |
 | bias_start | 3 | 47 s |
-| dc_step | 3, and 3 more for the planted fault | about 7 min |
+| dc_step | 3, and 3 more for the planted fault | about 10 min |
 | modulator, 256 clocks | 9, and 20 mismatch samples | 86 to 92 min |
 | power, 16 modulator clocks | 1 | about 40 min (estimate) |
 | tcxo_short, 2048 XO periods | 3 | about 2 hours (estimate) |
@@ -115,8 +115,8 @@ A full sign-off at the bench lengths of the architecture would take about 55 cor
 
 ## 6. Open problems
 
-Every transient with the crystal or the modulator can stop with 'timestep too small', mostly in the npn13G2 devices of the bias cell near an XO or slicer edge. The stop comes at a time that depends on the deck and the corner and repeats from run to run (9.0 ms in dc_step at tt, 1.7 ms at ss_cold). Tighter tolerances, gear, a smaller gmin and added capacitance did not cure it. Until it is found, the long benches and dc_step give no figures that can be signed off. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
+Transients with the crystal or the modulator stopped with 'timestep too small', in a message that names the npn13G2 of the bias cell (9.0 ms in dc_step at tt, 1.7 ms at ss_cold). The stops come from free-running edges of a few fF, which the kit's PSP103, having no Newton limiting, cannot cross in one time step (design notes, section 7). With wire loads and MIM capacitors on the slicer chain, dc_step ran to its end at tt, ss_cold and ff_hot in design runs. The long benches have not been run since, so they can still stop. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
 
-dc_step is at 7.5 mV at tt when the run completes, but 28 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV, and the start search does not reach the ss_cold state from the typical guesses. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
+In those runs dc_step gives 11.0 mV at tt, 14.1 mV at ss_cold and 29.9 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV. The start search now begins at each corner's own state and lands 0.011 to 0.14 % from it. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
 
 The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

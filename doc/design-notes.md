@@ -72,7 +72,7 @@ Each failure met while designing is kept here with its cause and fix. The figure
 
 **The ALC latched at full bias.** At a fixed motional current the gate amplitude falls as gm rises (through C0), so a steep ALC ran away with X2 clipped. Fix: a gentle steal mirror (20 times, reference ratio 1.3) keeps the loop's slope below 1.
 
-**Gate tunnelling into X1.** An 8/0.3 um C_LX switch leaked 0.3 nA (tt) to 3 nA (ff_hot) into X1, VREP fell below X1's mean and rneg1 fell to 1.08 at ff_hot. Fix: a 2/0.13 um switch. Its on-resistance is 296 kOhm at ss_cold, far above the 3 kOhm of the architecture's load table, and that loss is inside the rneg1 figure.
+**Gate tunnelling into X1.** An 8/0.3 um C_LX switch leaked 0.3 nA (tt) to 3 nA (ff_hot) into X1, VREP fell below X1's mean and rneg1 fell to 1.08 at ff_hot. Fix: each half of C_LX has a 1/0.13 um switch (M5 and M7 of cl1_switch). An operating point of that device alone at ss_cold, with its gate at 1.08 V and its source at 0.37 V (the ss_cold VREP), gives 5.6 kOhm, above the 3 kOhm of the architecture's load table, and that loss is inside the rneg1 figure.
 
 **The ALC leaked at zero amplitude at ff_hot.** The steal device cut IBIAS_XO. Fix: stacked diode and steal devices.
 
@@ -80,7 +80,7 @@ Each failure met while designing is kept here with its cause and fix. The figure
 
 **Trap damping.** xmu = 0.49 damps the crystal at 130/s against the ESR's 3/s, so crystal benches run pure trap.
 
-**Timestep too small in the bias cell's npn.** In the whole-circuit transients, with the slicer switching, the npn13G2 of the PTAT core stopped trap runs at random times (166.5 us in one power run at tt, reproducible). Gear, rshunt = 1e13, itl4 = 100 and a 216 fF capacitor on VBE1 did not help, and tighter abstol, reltol or trtol only moved the stop later. The slicer driving every flop of the synthesised logic without a clock root made it worse, so the power bench puts one sg13g2_buf_4 at the root. The cause is open (section 6).
+**Timestep too small in the bias cell's npn.** In the whole-circuit transients, with the slicer switching, the npn13G2 of the PTAT core stopped trap runs at random times (166.5 us in one power run at tt, reproducible). Gear, rshunt = 1e13, itl4 = 100 and a 216 fF capacitor on VBE1 did not help, and tighter abstol, reltol or trtol only moved the stop later. The slicer driving every flop of the synthesised logic without a clock root made it worse, so the power bench puts one sg13g2_buf_4 at the root. Section 7 gives the cause and the fix.
 
 ## 6. DC step of the C_L1 switch
 
@@ -94,11 +94,47 @@ Each failure met while designing is kept here with its cause and fix. The figure
 
 **X2's level depends on the state at ff_hot (open).** The settled X2 mean differs by about 26 mV between the states, which fits the 91 mV drain trough with the NMOS leaving saturation in state 0. It needs more drain headroom, by a lower A1 at ff_hot or a higher X2 level.
 
-**The start search does not reach the corners (open).** With the slower ALC, four trials of 24 periods from the tt guesses do not reach the ss_cold or ff_hot state. It needs first guesses for each corner or a search that also solves VFILT.
+**The start search did not reach the corners.** With the slower ALC, four trials of 24 periods from the tt guesses stopped 45 to 72 % off the ss_cold and ff_hot states. Fix: first guesses for each corner (section 7).
 
-**gmin = 1e-15 broke the operating points.** It cured one abort of the power bench, but pierce_ac's bias sweep at ff_hot and the power bench's operating point then failed to converge, and dc_step still stopped in the npn13G2 about one run in three. Fix: back to the default gmin. The random aborts in the bias cell's npn13G2 during crystal transients are open.
+**gmin = 1e-15 broke the operating points.** It cured one abort of the power bench, but pierce_ac's bias sweep at ff_hot and the power bench's operating point then failed to converge, and dc_step still stopped in the npn13G2 about one run in three. Fix: back to the default gmin, and the stops are cured as section 7 describes.
 
-## 7. Modulator bench
+## 7. Transients that run to their end
+
+The stops reported as 'timestep too small ... xbias.xq1' come from the free-running edges of the slicer chain, and the bias cell's npn13G2 is only named in the message. The kit's PSP103 has no Newton limiting, so a node of a few fF that is carried across its swing in one time step can throw the iterate to NaN, and ngspice then retries the step from that NaN until the step falls below its minimum. The default charge tolerance does not see such nodes. The fix lets the step control see every edge: each fast node of the slicer chain and of the C_L1 gate drivers carries its estimated wire load, and the slicer's starved rails P2 and N2 carry 100 fF and its outputs O2 and O3 20 fF as MIM capacitors, which stay in the circuit when it is drawn. The schematics give each value with its reason.
+
+The dc_step runs below were made with `signoff sim signoff/elmtick.toml dc_step` at the stated corner on the schematics with these capacitors. Each is one ngspice run on one thread, and the CPU is that of the whole deck, start search included.
+
+| Run | Corner | First guesses | End of the main transient | CPU | Start residual | step_mv adjacent / settled | Rejected / accepted points |
+|---|---|---|---|---|---|---|---|
+| 1 | tt | tt | 14.07 ms, its end | 8.6 min | 0.088 % | 11.1 / 4.8 mV | 20160 / not printed |
+| 2 | ff_hot | ff_hot | 14.07 ms, its end | 9.9 min | 0.20 % | 28.0 / 29.9 mV | 21139 / 82666 |
+| 3 | ss_cold | ss_cold | 14.07 ms, its end | 9.9 min | 0.049 % | 14.1 / 3.7 mV | 22466 / 82057 |
+| 4 | tt | tt | 14.07 ms, its end | 9.4 min | 0.088 % | 11.1 / 4.8 mV | 20160 / 79507 |
+| 5 | ss_cold | ss_cold, maximum step tclk/97 | 14.07 ms, its end | 10.2 min | 0.049 % | 13.9 / 3.9 mV | 22116 / 80456 |
+| 6 | ff_hot | ff_hot, maximum step tclk/97 | 14.07 ms, its end | 10.3 min | 0.20 % | 28.0 / 29.9 mV | 21079 / 81466 |
+| 7 | tt | tt, 32-period trials | 14.07 ms, its end | 10.4 min | 0.011 % | 11.0 / 4.8 mV | 20123 / 79309 |
+| 8 | ss_cold | ss_cold, 32-period trials | 14.07 ms, its end | 11.2 min | 0.087 % | 14.1 / 3.8 mV | 22478 / 82231 |
+| 9 | ff_hot | ff_hot, 32-period trials | 14.07 ms, its end | 11.5 min | 0.14 % | 28.0 / 29.9 mV | 21131 / 82649 |
+
+Runs 1 and 4 differ only in the search's logging, and their figures agree to the last digit. Runs 5 and 6 used a copy of the deck with the maximum step changed from tclk/100, which moves every time point, because a stop depends chaotically on the path. Runs 7 to 9 are of the deck as it stands. About one time point in five is rejected, and the CPU rose from about 7 min to 9 to 11.5 min. The ff_hot step is the state-dependent X2 level of section 6, and the ss_cold adjacent step is the residue of the two-part turn-off that section 6 gives as 13 to 16 mV.
+
+**The load on O1 raised the tt step from 9.4 to 11.1 mV.** The table gives dc_step at tt with parts of the loads left out of copies of the netlists.
+
+| Loads in the run | step_mv adjacent / settled | Start residual | CPU |
+|---|---|---|---|
+| Ideal 100 fF on P2 and N2 and 20 fF on O2 and O3 only | 9.2 / 4.6 mV | 0.14 % | 8.5 min |
+| All but the C_L1 gate-driver loads | 11.0 / 4.8 mV | 0.081 % | 10.1 min |
+| All but the O1 and CLK_XO loads | 9.4 / 4.6 mV | 0.047 % | 9.7 min |
+| All but the 5 fF on O1 | 9.4 / 4.7 mV | 0.0075 % | 10.1 min |
+| All (run 4) | 11.1 / 4.8 mV | 0.088 % | 9.4 min |
+
+Every one of these runs ended. The 5 fF on O1, which slows the pair's output at its 10 nA tail, delays the slicer and moves the residue of the two-part turn-off. C_L1B was set to 13 pF without that load, so it must be tuned again against the slicer's extracted delay (open).
+
+**The start search reached only the tt state.** From the tt guesses, four trials of 24 periods stopped 45 to 72 % off at ss_cold and ff_hot. X1's mean there sits about 0.08 V above and 0.11 V below its tt level, and the ALC filter settles at 0.38 V and 0.19 V against 0.265 V. Fix: dc_step picks its first guesses by its supply (below 1.14 V the ss_cold state, above 1.26 V the ff_hot one). They are the end states of longer searches in a start-only copy of the deck: ff_hot after seven trials of the Newton search below, started from the tt guesses (residual 0.073 %), and ss_cold after ten trials of the deck's own search, started from an estimate of 310 nA and 0.36 V (residual 0.034 %). The search itself is unchanged, and each trial now also logs the filter's drift per period. Its residual is set by the growth fit, which scatters by about 1e-6 per period. With trials of 24 periods it ended at 0.088 % (tt), 0.049 % (ss_cold) and 0.20 % (ff_hot) in runs 2 to 4, and with 32 periods at 0.011 %, 0.087 % and 0.14 % in start-only runs and in runs 7 to 9, so the deck uses 32.
+
+**A Newton search on the current and the filter together was dropped.** Each trial measured the growth and the filter's drift per period, and a Jacobian from two offset trials (10 % in current and 5 mV in filter), updated by Broyden's rule, gave a Newton step on both. From the tt guesses it reached ff_hot within 0.073 % in seven trials, but at tt it ended 1.5 % off and at ss_cold it ran away. Even at the steady state the filter drifts by up to about 1e-5 V per period, which the step read as a current error. At ss_cold the growth hardly depends on the current at a fixed filter voltage (about -2.3e-4 per period from 130 to 440 nA at 0.39 to 0.42 V), so the Jacobian was nearly singular there. At a fixed crystal current the filter settles within about 20 periods at tt (its drift changed by 0.048 per period for each volt of offset), so carrying it from trial to trial is enough once the first guess is near.
+
+## 8. Modulator bench
 
 **The figures were never printed.** Vectors made with let before the transient are out of scope after it. Fix: the window and clock count are rebuilt after the transient from shell variables.
 
