@@ -116,7 +116,7 @@ The dc_step runs below were made with `signoff sim signoff/elmtick.toml dc_step`
 | 8 | ss_cold | ss_cold, 32-period trials | 14.07 ms, its end | 11.2 min | 0.087 % | 14.1 / 3.8 mV | 22478 / 82231 |
 | 9 | ff_hot | ff_hot, 32-period trials | 14.07 ms, its end | 11.5 min | 0.14 % | 28.0 / 29.9 mV | 21131 / 82649 |
 
-Runs 1 and 4 differ only in the search's logging, and their figures agree to the last digit. Runs 5 and 6 used a copy of the deck with the maximum step changed from tclk/100, which moves every time point, because a stop depends chaotically on the path. Runs 7 to 9 are of the deck as it stands. About one time point in five is rejected, and the CPU rose from about 7 min to 9 to 11.5 min. The ff_hot step is the state-dependent X2 level of section 6, and the ss_cold adjacent step is the residue of the two-part turn-off that section 6 gives as 13 to 16 mV.
+Runs 1 and 4 differ only in what they log, and their figures agree to the last digit. Runs 5 and 6 used a copy of the deck with the maximum step changed from tclk/100, which moves every time point, because a stop depends chaotically on the path. Runs 7 to 9 are of the deck as it stands. About one time point in five is rejected, and the CPU rose from about 7 min to 9 to 11.5 min. The ff_hot step is the state-dependent X2 level of section 6, and the ss_cold adjacent step is the residue of the two-part turn-off that section 6 gives as 13 to 16 mV.
 
 **The load on O1 raised the tt step from 9.4 to 11.1 mV.** The table gives dc_step at tt with parts of the loads left out of copies of the netlists.
 
