@@ -144,7 +144,7 @@ Every one of these runs ended. The 5 fF on O1, which slows the pair's output at 
 
 **Random aborts deep into the run (open).** Full runs at tt stopped with 'timestep too small' at 70 ms (mu 0.75, clock 142, as clk_cmp and PH2D fall) and 23 ms (mu 0.5, clock 46, in the bias cell's npn13G2 as the steering ends). A kick through IBIAS_OTA into the bias loop is suspected. An 8-clock run at mu 0.75 showed the loop working: the feedback polarity is right, every clock's change of the differential state equals 0.0960 V for each Ib-clock of net current against 0.0966 V from 2 Ib 8 T / C_INT, the outputs stay within 0.43 to 0.85 V, and D_DSM settles 146 ns after the comparator clock rises.
 
-## 8. DAC mismatch check
+## 9. DAC mismatch check
 
 **Operating points failed at the extremes.** With one `op` for each steering state, the nominal run at ss_cold fell back to a transient operating point in one state, where the feedback pair gave almost no current, so the measured feedback was half of 2 Ib and the density error read 0.24. With the states as one sweep, the sweep's first solution still failed gmin and source stepping in one of 20 samples at ss_cold and at ff_hot. Fix: the gate lines ramp linearly between the states of one DC sweep, so each state starts from the solution before it, the bias nodes carry their tt values as nodesets, and `benches/dac_mismatch.sp` prints no figure when the codes miss the target by more than 1/256 or the feedback pair is more than 20 % away from 2 Ib.
 
