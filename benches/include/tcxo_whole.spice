@@ -98,7 +98,7 @@ set vfilt_node      = xcore.xalc.vfilt
 set start_x1_node   = x1
 set start_x2_node   = x2
 set start_vrep_node = xcore.vrep
-set start_periods   = 24
+set start_periods   = 32
 
 let start_supply = @vdd[dc]
 set start_current = 151n
@@ -246,11 +246,18 @@ dowhile count <= windows
   set tmid_s  = "$&tmid"
   meas tran state_at find state at=$tread_s
   let states[count] = state_at
+  let decision  = 0
+  let dither_at = 0
   if count < windows
     meas tran decision find v(d_dsm) at=$tbit_s
     meas tran dither_at find dither at=$tmid_s
     let decided[count]  = floor(decision/supply + 0.5)
     let dithered[count] = floor(dither_at/supply + 0.5)
+  end
+  if windows <= 16
+    let shown = decision/supply
+    let shown_dither = dither_at/supply
+    echo "clock $&count: state $&state_at V, d $&shown, next dither $&shown_dither"
   end
   let count = count + 1
 end
@@ -292,7 +299,7 @@ let index = vector(periods)
 let zero_a = edge_first
 let n = 0
 dowhile n < periods
-  let zero_b = zero_a + tclk
+  let zero_b = zero_a + tclk/2
   set za_s = "$&zero_a"
   set zb_s = "$&zero_b"
   meas tran zero_next when i(v.xxtal.vmot)=0 rise=1 td=$zb_s
@@ -337,7 +344,9 @@ let a1_mv        = (x1_top - x1_bottom)/2*1000
 let trough_mv    = x2_trough*1000
 let im_first_na  = amplitude[0]*sqrt(2)*1e9
 echo "b_code = $b_applied"
+let swing_mv = swing*1000
 echo "ones = $&ones"
+echo "swing_mv = $&swing_mv"
 echo "density = $&density"
 echo "density_rc = $&density_rc"
 echo "mu_formula = $&mu_formula"
