@@ -60,48 +60,4 @@ adac [q_ph1 q_ph1d q_rst q_clk_cmp q_cl1a_on q_cl1b_on q_bit q_win q_a_p5
 + B_DB0 FB_DB] ctrl_out
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
 
-* Time points after the comparator clock and PH1 edges. The latch and the
-* integrator's switch logic regenerate between breakpoints, and a step that
-* grows across such an edge throws the kit's PSP103 iterate to NaN. Delayed
-* copies of the two clocks on dummy nets hold the steps short there.
-adly_clk_cmp_10 q_clk_cmp q_clk_cmp_10 dly_clk_cmp_10
-.model dly_clk_cmp_10 d_buffer rise_delay=10n fall_delay=10n
-adly_clk_cmp_25 q_clk_cmp q_clk_cmp_25 dly_clk_cmp_25
-.model dly_clk_cmp_25 d_buffer rise_delay=25n fall_delay=25n
-adly_clk_cmp_50 q_clk_cmp q_clk_cmp_50 dly_clk_cmp_50
-.model dly_clk_cmp_50 d_buffer rise_delay=50n fall_delay=50n
-adly_clk_cmp_80 q_clk_cmp q_clk_cmp_80 dly_clk_cmp_80
-.model dly_clk_cmp_80 d_buffer rise_delay=80n fall_delay=80n
-adly_clk_cmp_120 q_clk_cmp q_clk_cmp_120 dly_clk_cmp_120
-.model dly_clk_cmp_120 d_buffer rise_delay=120n fall_delay=120n
-adly_clk_cmp_170 q_clk_cmp q_clk_cmp_170 dly_clk_cmp_170
-.model dly_clk_cmp_170 d_buffer rise_delay=170n fall_delay=170n
-adly_clk_cmp_240 q_clk_cmp q_clk_cmp_240 dly_clk_cmp_240
-.model dly_clk_cmp_240 d_buffer rise_delay=240n fall_delay=240n
-adly_clk_cmp_350 q_clk_cmp q_clk_cmp_350 dly_clk_cmp_350
-.model dly_clk_cmp_350 d_buffer rise_delay=350n fall_delay=350n
-abrk_clk_cmp [q_clk_cmp_10 q_clk_cmp_25 q_clk_cmp_50 q_clk_cmp_80 q_clk_cmp_120 q_clk_cmp_170 q_clk_cmp_240 q_clk_cmp_350]
-+ [brk_clk_cmp_10 brk_clk_cmp_25 brk_clk_cmp_50 brk_clk_cmp_80 brk_clk_cmp_120 brk_clk_cmp_170 brk_clk_cmp_240 brk_clk_cmp_350] ctrl_out
-rbrk_clk_cmp_10 brk_clk_cmp_10 VSS 1meg
-rbrk_clk_cmp_25 brk_clk_cmp_25 VSS 1meg
-rbrk_clk_cmp_50 brk_clk_cmp_50 VSS 1meg
-rbrk_clk_cmp_80 brk_clk_cmp_80 VSS 1meg
-rbrk_clk_cmp_120 brk_clk_cmp_120 VSS 1meg
-rbrk_clk_cmp_170 brk_clk_cmp_170 VSS 1meg
-rbrk_clk_cmp_240 brk_clk_cmp_240 VSS 1meg
-rbrk_clk_cmp_350 brk_clk_cmp_350 VSS 1meg
-adly_ph1_10 q_ph1 q_ph1_10 dly_ph1_10
-.model dly_ph1_10 d_buffer rise_delay=10n fall_delay=10n
-adly_ph1_30 q_ph1 q_ph1_30 dly_ph1_30
-.model dly_ph1_30 d_buffer rise_delay=30n fall_delay=30n
-adly_ph1_80 q_ph1 q_ph1_80 dly_ph1_80
-.model dly_ph1_80 d_buffer rise_delay=80n fall_delay=80n
-adly_ph1_200 q_ph1 q_ph1_200 dly_ph1_200
-.model dly_ph1_200 d_buffer rise_delay=200n fall_delay=200n
-abrk_ph1 [q_ph1_10 q_ph1_30 q_ph1_80 q_ph1_200]
-+ [brk_ph1_10 brk_ph1_30 brk_ph1_80 brk_ph1_200] ctrl_out
-rbrk_ph1_10 brk_ph1_10 VSS 1meg
-rbrk_ph1_30 brk_ph1_30 VSS 1meg
-rbrk_ph1_80 brk_ph1_80 VSS 1meg
-rbrk_ph1_200 brk_ph1_200 VSS 1meg
 .ends ctrl_cosim

@@ -81,8 +81,12 @@ rclocks clocks_node 0 1meg
 
 .options method=gear trtol=1
 * Looser absolute tolerances keep the decisions and the integrator state
-* within 0.2 mV at about 0.65 of the CPU. The crystal benches cannot take them.
-.options abstol=1e-11 vntol=1e-5
+* within 0.2 mV at about 0.65 of the CPU. The crystal benches cannot take
+* them. The comparator's latch regenerates between breakpoints, and a step
+* that grows across its edge throws the kit's PSP103 iterate to NaN, so a
+* charge tolerance of 1e-16 C holds the steps short there, at about twice
+* the CPU. The bench has no start search for it to upset.
+.options abstol=1e-11 vntol=1e-5 chgtol=1e-16
 
 .control
 save bit win d_dsm vdd mu_node clocks_node xmod.outp xmod.outn xbias.ptat_r3
