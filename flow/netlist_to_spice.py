@@ -3,7 +3,8 @@
 # netlist_to_spice.py    Gate-level Verilog to a SPICE subcircuit
 # ----------------------------------------------------------------------------
 """Writes Yosys's flat gate-level netlist as one .subckt over the kit's cells,
-with each cell's pins in the order of the kit's SPICE subcircuit."""
+with each cell's pins in the order of the kit's SPICE subcircuit, and an
+optional wire capacitance on every net that a cell drives."""
 
 import argparse
 import re
@@ -46,21 +47,26 @@ def spice_name(net):
 
 
 def read_module(text):
-    """(module name, [port bits], {instance: (cell, {pin: net})}, {alias: net})."""
+    """(module name, [port bits], {input bits}, {instance: (cell, {pin: net})}, {alias: net})."""
     text = re.sub(r"/\*.*?\*/|//[^\n]*", "", text, flags=re.S)
     modules = re.findall(r"\bmodule\s+(\w+)\s*\((.*?)\);(.*?)\bendmodule\b", text, re.S)
     if len(modules) != 1:
         raise NetlistError(f"expected one flat module, found {len(modules)}")
     name, port_list, body = modules[0]
     widths = {}
+    kinds = {}
     for kind, high, low, names in re.findall(r"\b(input|output|inout)\s+(?:\[(\d+):(\d+)\]\s*)?([^;]+);", body):
         for port in names.split(","):
             widths[port.strip()] = (int(high), int(low)) if high else None
+            kinds[port.strip()] = kind
     ports = []
+    inputs = set()
     for port in (word.strip() for word in port_list.split(",")):
         if port not in widths:
             raise NetlistError(f"port {port} has no direction")
         ports += bit_names(port, widths[port])
+        if kinds[port] == "input":
+            inputs.update(bit_names(port, widths[port]))
 
     aliases = {}
     for left, right in re.findall(r"\bassign\s+(\S+)\s*=\s*([^;]+);", body):
@@ -82,15 +88,15 @@ def read_module(text):
         instances[instance.lstrip("\\")] = (cell, pins)
     if not instances:
         raise NetlistError("the module instantiates no cell")
-    return name, ports, instances, aliases
+    return name, ports, inputs, instances, aliases
 
 
 # ============================================================================
 # SPICE
 # ============================================================================
 
-def to_spice(verilog_text, library_text, power="VDD", ground="VSS"):
-    name, ports, instances, aliases = read_module(verilog_text)
+def to_spice(verilog_text, library_text, power="VDD", ground="VSS", wire_load=None):
+    name, ports, inputs, instances, aliases = read_module(verilog_text)
     library = cell_pins(library_text)
 
     def resolve(net):
@@ -107,6 +113,7 @@ def to_spice(verilog_text, library_text, power="VDD", ground="VSS"):
     for port in ports:
         if port in aliases:
             lines.append(f"rtie_{spice_name(port)} {spice_name(port)} {spice_name(resolve(port))} 1")
+    driven = {}
     for instance, (cell, pins) in instances.items():
         if cell not in library:
             raise NetlistError(f"cell {cell} of {instance} is not in the library")
@@ -117,12 +124,20 @@ def to_spice(verilog_text, library_text, power="VDD", ground="VSS"):
             elif pin == "VSS":
                 nets.append(ground)
             elif pin in pins:
-                nets.append(spice_name(resolve(pins[pin])))
+                net = resolve(pins[pin])
+                nets.append(spice_name(net))
+                if net not in inputs:
+                    driven[spice_name(net)] = None
             else:
                 raise NetlistError(f"pin {pin} of {instance} ({cell}) is not connected")
         if extra := set(pins) - set(library[cell]):
             raise NetlistError(f"{instance} ({cell}) connects pins the cell lacks: {', '.join(sorted(extra))}")
         lines.append(f"x{spice_name(instance)} " + " ".join(nets) + f" {cell}")
+
+    # wire estimate of each driven net
+    if wire_load:
+        for net in driven:
+            lines.append(f"cwire_{net} {net} {ground} {wire_load}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -132,9 +147,15 @@ def main(argv=None):
     parser.add_argument("verilog")
     parser.add_argument("library")
     parser.add_argument("output")
+    parser.add_argument("--wire-load", metavar="CAP",
+                        help="capacitance to ground on each driven net, as a SPICE value (5f)")
     args = parser.parse_args(argv)
+    if args.wire_load is not None and not re.fullmatch(r"\d+(\.\d*)?(e-?\d+|[afpn])", args.wire_load):
+        print(f"netlist_to_spice: wire load {args.wire_load} is not a capacitance", file=sys.stderr)
+        return 1
     try:
-        text = to_spice(Path(args.verilog).read_text(), Path(args.library).read_text())
+        text = to_spice(Path(args.verilog).read_text(), Path(args.library).read_text(),
+                        wire_load=args.wire_load)
     except (NetlistError, OSError) as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1

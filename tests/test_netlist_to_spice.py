@@ -51,6 +51,26 @@ def test_swapped_library_order_moves_nets(verilog, library):
     assert "xg1 n1 b_1 a VDD VSS sg13g2_nand2_1" in convert.to_spice(verilog, swapped)
 
 
+def test_wire_load_on_driven_nets_only(verilog, library):
+    lines = lines_of(convert.to_spice(verilog, library, wire_load="5f"))
+    loads = [line for line in lines if line.startswith("cwire_")]
+    assert loads == ["cwire_n1 n1 VSS 5f", "cwire_q q VSS 5f"]
+    assert lines[-1] == ".ends pair"
+
+
+def test_no_wire_load_by_default(verilog, library):
+    assert "cwire_" not in convert.to_spice(verilog, library)
+
+
+def test_command_line_rejects_a_bad_wire_load(tmp_path, library):
+    (tmp_path / "cells.spice").write_text(library)
+    (tmp_path / "pair.v").write_text((CASES / "two_cells.v").read_text())
+    status = convert.main(["--wire-load", "5 fF", str(tmp_path / "pair.v"), str(tmp_path / "cells.spice"),
+                           str(tmp_path / "out.spice")])
+    assert status == 1
+    assert not (tmp_path / "out.spice").exists()
+
+
 def test_unknown_cell_fails(verilog, library):
     with pytest.raises(convert.NetlistError, match="not in the library"):
         convert.to_spice(verilog.replace("sg13g2_nand2_1", "sg13g2_nand9_1"), library)
