@@ -70,6 +70,7 @@ $(BUILD)/cosim/%.so: benches/cosim/%.sv rtl/tcxo_ctrl.sv
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 WIRE_LOAD     := 5f
+CELL_LOAD     := 1f
 
 # abc hangs where TMPDIR is long or TERM is unset.
 $(BUILD)/synth/tcxo_ctrl.v: rtl/tcxo_ctrl.sv flow/synth.tcl
@@ -77,7 +78,7 @@ $(BUILD)/synth/tcxo_ctrl.v: rtl/tcxo_ctrl.sv flow/synth.tcl
 	TMPDIR=/tmp TERM=xterm yosys -q -l $(BUILD)/synth/yosys.log -c flow/synth.tcl -- $@
 
 $(BUILD)/synth/tcxo_ctrl.spice: $(BUILD)/synth/tcxo_ctrl.v flow/netlist_to_spice.py
-	python3 flow/netlist_to_spice.py --wire-load $(WIRE_LOAD) $< $(STDCELL_SPICE) $@
+	python3 flow/netlist_to_spice.py --wire-load $(WIRE_LOAD) --cell-load $(CELL_LOAD) $< $(STDCELL_SPICE) $@
 
 clean:
 	rm -rf $(BUILD)

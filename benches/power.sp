@@ -143,7 +143,10 @@ alterparam vfilt0  = $start_vfilt
 alterparam x1_ic   = $start_x1
 alterparam x2_ic   = $start_x2
 alterparam vrep_ic = $start_vrep
-alterparam trel    = 1.5259e-4
+
+* The slicer switches near the start phase and half a period later, so the
+* reset is released a quarter period away from both edges.
+alterparam trel    = 1.6022e-4
 reset
 let tclk  = 1/32768
 let tfrom = 8*tclk

@@ -3,8 +3,9 @@
 # netlist_to_spice.py    Gate-level Verilog to a SPICE subcircuit
 # ----------------------------------------------------------------------------
 """Writes Yosys's flat gate-level netlist as one .subckt over the kit's cells,
-with each cell's pins in the order of the kit's SPICE subcircuit, and an
-optional wire capacitance on every net that a cell drives."""
+with each cell's pins in the order of the kit's SPICE subcircuit. Optional
+capacitances stand for the wiring of every net that a cell drives and for the
+layout of every node inside a cell, which the kit's cell netlists lack."""
 
 import argparse
 import re
@@ -28,6 +29,24 @@ def cell_pins(spice_text):
     if not pins:
         raise NetlistError("the cell library holds no .subckt")
     return pins
+
+
+def cell_nodes(spice_text):
+    """{cell name: [internal nodes in order of use]} of a SPICE library."""
+    nodes = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", spice_text):
+        pins = {word.lower() for word in match[2].split() if "=" not in word}
+        found = []
+        for line in match[3].splitlines():
+            words = line.split()
+            if not words or words[0][0].lower() not in "xmrc":
+                continue
+            terminals = [word for word in words[1:] if "=" not in word][:-1]
+            for node in terminals:
+                if node.lower() not in pins and node not in found:
+                    found.append(node)
+        nodes[match[1]] = found
+    return nodes
 
 
 # ============================================================================
@@ -95,9 +114,10 @@ def read_module(text):
 # SPICE
 # ============================================================================
 
-def to_spice(verilog_text, library_text, power="VDD", ground="VSS", wire_load=None):
+def to_spice(verilog_text, library_text, power="VDD", ground="VSS", wire_load=None, cell_load=None):
     name, ports, inputs, instances, aliases = read_module(verilog_text)
     library = cell_pins(library_text)
+    inside = cell_nodes(library_text)
 
     def resolve(net):
         seen = set()
@@ -138,6 +158,12 @@ def to_spice(verilog_text, library_text, power="VDD", ground="VSS", wire_load=No
     if wire_load:
         for net in driven:
             lines.append(f"cwire_{net} {net} {ground} {wire_load}")
+
+    # layout estimate of each node inside a cell, reached by its instance path
+    if cell_load:
+        for instance, (cell, pins) in instances.items():
+            for node in inside[cell]:
+                lines.append(f"ccell_{spice_name(instance)}_{node} x{spice_name(instance)}.{node} {ground} {cell_load}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -149,13 +175,16 @@ def main(argv=None):
     parser.add_argument("output")
     parser.add_argument("--wire-load", metavar="CAP",
                         help="capacitance to ground on each driven net, as a SPICE value (5f)")
+    parser.add_argument("--cell-load", metavar="CAP",
+                        help="capacitance to ground on each node inside a cell (1f)")
     args = parser.parse_args(argv)
-    if args.wire_load is not None and not re.fullmatch(r"\d+(\.\d*)?(e-?\d+|[afpn])", args.wire_load):
-        print(f"netlist_to_spice: wire load {args.wire_load} is not a capacitance", file=sys.stderr)
-        return 1
+    for option, value in (("wire load", args.wire_load), ("cell load", args.cell_load)):
+        if value is not None and not re.fullmatch(r"\d+(\.\d*)?(e-?\d+|[afpn])", value):
+            print(f"netlist_to_spice: {option} {value} is not a capacitance", file=sys.stderr)
+            return 1
     try:
         text = to_spice(Path(args.verilog).read_text(), Path(args.library).read_text(),
-                        wire_load=args.wire_load)
+                        wire_load=args.wire_load, cell_load=args.cell_load)
     except (NetlistError, OSError) as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         return 1

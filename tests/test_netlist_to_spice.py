@@ -62,6 +62,18 @@ def test_no_wire_load_by_default(verilog, library):
     assert "cwire_" not in convert.to_spice(verilog, library)
 
 
+def test_cell_load_on_nodes_inside_cells(verilog):
+    library = (".subckt sg13g2_nand2_1 Y A B VDD VSS\n"
+               "XN0 Y A stack VSS sg13_lv_nmos w=1u l=0.13u\n"
+               "XN1 stack B VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+               "XP0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+               ".ends\n"
+               ".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\n"
+               ".ends\n")
+    lines = lines_of(convert.to_spice(verilog, library, cell_load="1f"))
+    assert [line for line in lines if line.startswith("ccell_")] == ["ccell_g1_stack xg1.stack VSS 1f"]
+
+
 def test_command_line_rejects_a_bad_wire_load(tmp_path, library):
     (tmp_path / "cells.spice").write_text(library)
     (tmp_path / "pair.v").write_text((CASES / "two_cells.v").read_text())
