@@ -117,6 +117,7 @@ cw_cl1_gb     xcore.xcl1.gb     0 10f
 .ic v(xcore.xalc.vfilt) = {vfilt0}
 .ic v(x1) = {x1_ic} v(x2) = {x2_ic} v(xcore.vrep) = {vrep_ic}
 
+* first guesses from dc_step's state at a current peak at tt
 .control
 set vfilt_node      = xcore.xalc.vfilt
 set start_x1_node   = x1

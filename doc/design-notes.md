@@ -107,3 +107,43 @@ Each failure met while designing is kept here with its cause and fix. The figure
 **Timestep too small at the first falling XO edge.** With 10 us steps, gear stopped at 15.26 us in the bias cell's npn13G2, where PH1D first rises. Fix: 2.5 us maximum step.
 
 **Random aborts deep into the run (open).** Full runs at tt stopped with 'timestep too small' at 70 ms (mu 0.75, clock 142, as clk_cmp and PH2D fall) and 23 ms (mu 0.5, clock 46, in the bias cell's npn13G2 as the steering ends). A kick through IBIAS_OTA into the bias loop is suspected. An 8-clock run at mu 0.75 showed the loop working: the feedback polarity is right, every clock's change of the differential state equals 0.0960 V for each Ib-clock of net current against 0.0966 V from 2 Ib 8 T / C_INT, the outputs stay within 0.43 to 0.85 V, and D_DSM settles 146 ns after the comparator clock rises.
+
+## 8. Power bench
+
+The power bench (`benches/power.sp`) runs the whole IP with the crystal model and the runtime logic as its synthesised sg13g2 netlist at transistor level. The slicer clocks the logic through one sg13g2_buf_4, which stands for the root of a clock tree that the netlist does not have yet. The start search carries X1, X2, VREP and VFILT from trial to trial as dc_step does (four trials of 24 periods). The main transient releases the reset 5.25 periods after its start and averages the supply power over the 256 XO periods that follow the eighth. The bench prints power_uw, current_na, logic_na (the logic's own supply current), the start residual and the main transient's time points, and prints no power figure when the transient ends early.
+
+**The logic's supply was left open.** From the 100th node of an instance line on, ngspice 45 replaces a node that is named like a parameter with a new node named after the parameter in braces. The node `vdd` at the end of the 114-node `xlogic` line therefore became a node `{vdd}` at 9 mV, and the first trial stopped at 15.8 us. A subcircuit of one resistor with 101 ports shows the same. Fix: the logic is fed from `vdd_logic` through the zero-volt source `vlogic`, which also measures the logic's current.
+
+**Wire load of the logic.** `flow/netlist_to_spice.py` now writes 5 fF on every net that a cell drives (`--wire-load`) and 1 fF on every node inside a cell (`--cell-load`), because the kit's cell netlists carry no layout capacitance. The deck adds the loads that the schematics of the other fast nodes still lack: 100 fF on the slicer's P2 and N2, 20 fF on its O2 and O3 and on CLK_XO, 30 fF on the clock root and 10 fF on each of the four C_L1 gate drivers.
+
+**The logic takes most of the CPU.** With the reset held, a quiet XO period takes 12 s of CPU (about 110 time points at 3.4 Newton iterations each), against 0.9 s with the logic replaced by fixed levels. The 242 cells hold about 2000 PSP103 devices. The start search and the main transient cover 360 periods, so a run needs at least 70 CPU-minutes before any cure. The start trials of run 2 took about 19 s per period.
+
+**Trap rings on the logic.** CLK_XO, the slicer's O3, the clock root and the flops' clock nodes ring from one time point to the next after each clock edge. With the reset held, the ringing grew from 1 mV to 5 mV over five periods and the Newton iterations rose from 3.4 to about 12 for each time point. Once the logic leaves reset, series nodes inside the cells (net12 of sg13g2_dfrbpq_1, between two NMOS that are off) are accepted at single time points as far as 5.9 V above VDD or 0.7 V below ground. At 1 fF such a node holds less charge than the charge tolerance, and the trapezoidal rule carries the capacitor current of an edge into the next long step. With 5 fF on every node inside a cell the excursions stayed below 0.1 V.
+
+**Stops at the slicer's edges and at the reset release (open).** Every variant with the logic clocked stopped with 'timestep too small' within eight periods, at the reset release or at one of the first slicer edges after it. At a slicer stop the step is still at its maximum of 305 ns while O2 accelerates towards O3's threshold, and the next step must switch O3, CLK_XO, the clock root and the clock stage of every flop at once. The message names the bias cell's npn13G2 or a bias node, which do not move. With the logic's clock input held low, the same deck ran 13 periods through the reset release and every slicer edge, so the stops need the slicer's edge to reach the flops' clock stages. The reset was first released 5 periods after the start, which falls on a slicer edge, so it is now released a quarter period later. A shortened copy of run 1's deck (one start trial of 8 periods, 2 modulator clocks) ended its trial with a start residual of 0.033 and stopped at 168.36 us in the main transient, at the first slicer edge after the reset release, with 661 time points accepted and 51 rejected in 345 s.
+
+The variants below were run at tt on a private copy of the deck from the first guesses without the start search, 250 us long unless the table says otherwise. The base is the bench's own deck, with the logic's wire loads, 1 fF inside the cells and the reset released at 5.25 periods.
+
+| Variant | Stop | Time points | Rejected | CPU (s) |
+|---|---|---|---|---|
+| base without the loads inside the cells, reset at 5 periods | 152.60 us, reset release | 585 | 34 | 222 |
+| base, reset at 5 periods | 152.68 us, reset release | 571 | 29 | 213 |
+| base, chgtol 1e-15 | 229.3 us, slicer edge | 1206 | 152 | 662 |
+| base, trtol 1 | 77.0 us, slicer edge | 613 | 137 | 299 |
+| base, chgtol 1e-16 | 199.0 us, slicer edge | 933 | 96 | 400 |
+| base, 20 fF on O1 and 50 fF on O3 and CLK_XO | 185.2 us, slicer edge | 777 | 60 | 381 |
+| the line above with chgtol 1e-16 | 170.5 us, slicer edge | 695 | 55 | 279 |
+| the line above without chgtol, 5 fF inside the cells | 170.5 us, slicer edge | 678 | 47 | 277 |
+| base, 30 ns maximum step | 160.23 us, reset release | 5313 | 30 | 1306 |
+| base, 200 fF on the clock root | 183.27 us, slicer edge | 788 | 64 | 405 |
+| base, 10 fF on every driven net, 5 fF inside the cells, 20 fF on O1 and 50 fF on O3 and CLK_XO | 201.05 us, slicer edge | 789 | 54 | 311 |
+| base with the logic's clock input held low, 400 us | none, ran to its end | 1442 | 55 | 175 |
+
+The runs of the bench itself (`signoff sim benches/long.toml power --corner tt`) are listed below.
+
+| Run | Commit | Change | End | Start residual | Rejected points | CPU (min) | power_uw |
+|---|---|---|---|---|---|---|---|
+| 1 | 59e712d | new logic ports, wire loads, start search carrying X1, X2 and VREP | start trial 1 stopped at 30.39 us after trial 0 ended with a growth of -2.7e-5 per period, and the run was ended by hand | none | none | 12.5 | none |
+| 2 | d6b565d | 1 fF inside the cells, reset released at 5.25 periods | the main transient stopped at 183.09 us, at the second slicer edge after the reset release, with 711 time points accepted | 0.0094 | 57 | 37 | none |
+
+In run 2 the four start trials grew by -2.6e-5, 5.5e-6, 1.4e-5 and 4.8e-6 per period and took about 7.5 CPU-minutes each, so the search lands within 1 % of the steady amplitude. At its operating point the IP draws 644 nA, of which 29 nA is the logic's, which puts the power at the operating point near 0.77 uW. The transient figure is still missing.
