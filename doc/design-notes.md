@@ -120,7 +120,7 @@ The power bench (`benches/power.sp`) runs the whole IP with the crystal model an
 
 **Trap rings on the logic.** CLK_XO, the slicer's O3, the clock root and the flops' clock nodes ring from one time point to the next after each clock edge. With the reset held, the ringing grew from 1 mV to 5 mV over five periods and the Newton iterations rose from 3.4 to about 12 for each time point. Once the logic leaves reset, series nodes inside the cells (net12 of sg13g2_dfrbpq_1, between two NMOS that are off) are accepted at single time points as far as 5.9 V above VDD or 0.7 V below ground. At 1 fF such a node holds less charge than the charge tolerance, and the trapezoidal rule carries the capacitor current of an edge into the next long step. With 5 fF on every node inside a cell the excursions stayed below 0.1 V.
 
-**Stops at the slicer's edges and at the reset release (open).** Every variant with the logic clocked stopped with 'timestep too small' within eight periods, at the reset release or at one of the first slicer edges after it. At a slicer stop the step is still at its maximum of 305 ns while O2 accelerates towards O3's threshold, and the next step must switch O3, CLK_XO, the clock root and the clock stage of every flop at once. The message names the bias cell's npn13G2 or a bias node, which do not move. Gear stops at the same places as trap, so the ringing is not the whole cause. A reset ramp of 1 us in place of 20 ns carries the run past the reset release, but not past the slicer's edges. With the logic's clock input held low, the same deck ran 13 periods through the reset release and every slicer edge, so the stops need the slicer's edge to reach the flops' clock stages. The reset was first released 5 periods after the start, which falls on a slicer edge, so it is now released a quarter period later. A shortened copy of run 1's deck (one start trial of 8 periods, 2 modulator clocks) ended its trial with a start residual of 0.033 and stopped at 168.36 us in the main transient, at the first slicer edge after the reset release, with 661 time points accepted and 51 rejected in 345 s.
+**Stops at the slicer's edges and at the reset release (open).** Every variant with the logic clocked stopped with 'timestep too small' within eight periods, at the reset release or at one of the first slicer edges after it. At a slicer stop the step is still at its maximum of 305 ns while O2 accelerates towards O3's threshold, and the next step must switch O3, CLK_XO, the clock root and the clock stage of every flop at once. The message names the bias cell's npn13G2 or a bias node, which do not move. Gear stops at the same places as trap, so the ringing is not the whole cause. A reset ramp of 1 us in place of 20 ns carries the run past the reset release, but not past the slicer's edges, and the bench now uses it. With the logic's clock input held low, the same deck ran 13 periods through the reset release and every slicer edge, so the stops need the slicer's edge to reach the flops' clock stages. The reset was first released 5 periods after the start, which falls on a slicer edge, so it is now released a quarter period later. A shortened copy of run 1's deck (one start trial of 8 periods, 2 modulator clocks) ended its trial with a start residual of 0.033 and stopped at 168.36 us in the main transient, at the first slicer edge after the reset release, with 661 time points accepted and 51 rejected in 345 s.
 
 The variants below were run at tt on a private copy of the deck from the first guesses without the start search, 250 us long unless the table says otherwise. The base is the bench's own deck, with the logic's wire loads, 1 fF inside the cells and the reset released at 5.25 periods.
 
