@@ -60,8 +60,8 @@ xlogic clk_root rst_n d_dsm
 + b_nb5 b_nb4 b_nb3 b_nb2 b_nb1 b_nb0 b_db5 b_db4 b_db3 b_db2 b_db1 b_db0
 + fb_p fb_n fb_d fb_pb fb_nb fb_db bit_out window_start vdd_logic 0 tcxo_ctrl
 
-* a 20 ns release switched every flop's reset stage in one step and stopped
-* the transient
+* A 20 ns release switched every flop's reset stage in one step and stopped
+* the transient.
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 1u} {vdd})
 rrst rst_src rst_n 1k
 
