@@ -91,22 +91,10 @@ vb_code_1  b_code_1  0 {0*vdd}
 vb_code_0  b_code_0  0 {0*vdd}
 
 * ============================================================================
-* Wire load of fast nodes
+* Wire load of the clock root
 * ============================================================================
 
-* The slicer's output chain and the C_L1 gate drivers carry no wire load in
-* their schematics yet. Without it the kit's PSP103, which has no Newton
-* limiting, crosses these edges in one step and the transient stops.
-cw_slicer_p2  xcore.xslicer.p2  0 100f
-cw_slicer_n2  xcore.xslicer.n2  0 100f
-cw_slicer_o2  xcore.xslicer.o2  0 20f
-cw_slicer_o3  xcore.xslicer.o3  0 20f
-cw_clk_xo     clk_xo            0 20f
-cw_clk_root   clk_root          0 30f
-cw_cl1_gab    xcore.xcl1.gab    0 10f
-cw_cl1_ga     xcore.xcl1.ga     0 10f
-cw_cl1_gbb    xcore.xcl1.gbb    0 10f
-cw_cl1_gb     xcore.xcl1.gb     0 10f
+cw_clk_root clk_root 0 30f
 
 * ============================================================================
 * Start state

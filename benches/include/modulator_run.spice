@@ -46,6 +46,13 @@ aosc osc_ctl clk_xo xo_clock
 .model xo_clock d_osc cntl_array=[-1 1] freq_array=[32768 32768]
 + duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n
 
+* The digital clock alone puts no time point on its edges, so a step can
+* pass an edge and be backed up when the logic's outputs follow it, and the
+* co-simulated logic cannot be backed up with it. A dummy source puts time
+* points on every edge (at 0 and 1 ns, the clock's delay).
+vedges edges 0 pulse(0 1m 0 1n 1n {0.5/32768 - 1n} {1/32768})
+redges edges 0 1meg
+
 vrst rst_src 0 pwl(0 0 200u 0 200.02u {vdd})
 rrst rst_src rst_n 1k
 
@@ -82,11 +89,8 @@ rclocks clocks_node 0 1meg
 .options method=gear trtol=1
 * Looser absolute tolerances keep the decisions and the integrator state
 * within 0.2 mV at about 0.65 of the CPU. The crystal benches cannot take
-* them. The comparator's latch regenerates between breakpoints, and a step
-* that grows across its edge throws the kit's PSP103 iterate to NaN, so a
-* charge tolerance of 1e-16 C holds the steps short there, at about twice
-* the CPU. The bench has no start search for it to upset.
-.options abstol=1e-11 vntol=1e-5 chgtol=1e-16
+* them.
+.options abstol=1e-11 vntol=1e-5
 
 .control
 save bit win d_dsm vdd mu_node clocks_node xmod.outp xmod.outn xbias.ptat_r3
