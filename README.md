@@ -42,12 +42,12 @@ Each leaf block is an xschem schematic under `xschem/`, and `spice/` holds the t
 | xo_alc | xschem/xo_alc.sch | VDD VSS X1 IBIAS_ALC IBIAS_XO VREP |
 | xo_slicer | xschem/xo_slicer.sch | VDD VSS IN IBIAS_SL CLK_XO VREP |
 | cl1_switch | xschem/cl1_switch.sch | VDD VSS X1 X2 VREP CL1A_ON CL1B_ON |
-| dac_array | xschem/dac_array.sch | VDD VSS IA_P IA_N IB_P IB_N VCP VCN OUTP OUTN DUMP A_P[5:0] A_N[5:0] B_P[5:0] B_N[5:0] FB_P FB_N |
-| integrator | xschem/integrator.sch, integrator_ota.sch | VDD VSS INP INN OUTP OUTN VCM IBIAS_OTA PH1 PH1D PH2 PH2D RST |
+| dac_array | xschem/dac_array.sch | VDD VSS IA_P IA_N IB_P IB_N VCP VCN OUTP OUTN DUMP, and for each unit group of A[5:0], B[5:0] and FB the sink gates X_P, X_N, X_D and the source gates X_PB, X_NB, X_DB |
+| integrator | xschem/integrator.sch, integrator_ota.sch | VDD VSS INP INN OUTP OUTN VCM IBIAS_OTA PH1 PH1D RST |
 | comparator | xschem/comparator.sch | VDD VSS INP INN CLK Q |
 | modulator_core | spice/modulator_core.spice | DAC, integrator and comparator |
 | tcxo_core | spice/tcxo_core.spice | the whole analog IP |
-| tcxo_ctrl | rtl/tcxo_ctrl.sv | runtime logic: divider, phases, reset, C_L1 timing, steering, dither |
+| tcxo_ctrl | rtl/tcxo_ctrl.sv | runtime logic: divider, phases, reset, C_L1 timing, steering with the DAC's switch decode, dither |
 
 The crystal bench model (`tests/fixtures/xtal_32k.spice`) has C1 3 fF, C0 1.2 pF, ESR 50 kOhm and a parabolic coefficient of -0.034 ppm/C² about 25 C, the typical values of the ECS-31X series datasheet (ECS Inc., Low Frequency Quartz Crystals, electrical characteristics table).
 
@@ -55,7 +55,7 @@ The crystal bench model (`tests/fixtures/xtal_32k.spice`) has C1 3 fF, C0 1.2 pF
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice with its Verilator support (vlnggen), Verilator, Yosys with read_slang, Python 3 and the sign-off tool `signoff`. `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit at typical with its crystal, and prints its bit density and amplitude figures. It takes hours of CPU (section 5), and it can stop early with the abort that section 6 describes.
+Two commands do all the set-up on a fresh machine. The first runs the main job: the whole circuit at typical with its crystal started at its steady amplitude, for 8 modulator clocks (128 XO periods) after the start search. It prints the bit density so far, the density corrected by the integrator's residue, the formula's density, the motional current's amplitude ratio and envelope change, A1 and the drain trough. It takes about 15 to 20 minutes on one core.
 
 ```
 make whole
@@ -67,14 +67,17 @@ The second builds everything from source and passes the tests.
 make test
 ```
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending` and then runs `signoff run` on each configuration in `signoff/`, with its wall time.
+`make whole WHOLE_CLOCKS=256` runs the same bench for the 256 clocks of tcxo_long, which takes about 7 hours of CPU. CI does not hold the seven locked rows that need 256 modulator clocks or thousands of XO periods of the whole circuit (bit_density, bit_density_mismatch, power, whole_bit_density, whole_oscillation and their two typical rows), because their benches take from one to several hours each at the transistor level (section 5). They run in the full and whole sets, and CI holds rows of the project's own on short runs of the same quantities in their place: the modulator and whole-circuit smoke benches and the DAC mismatch check.
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending`, runs `signoff run` on `signoff/elmtick.toml` (the ci set) with its wall time, and prints the CPU of the whole run against its budget of 200 core-minutes.
 
 | Target | What it does |
 |---|---|
 | `make all` | xschem netlists, the Verilator model of the logic for d_cosim, and the logic synthesised to sg13g2 cells as a SPICE netlist |
 | `make test` | `make all`, then the pytest tests |
-| `make whole` | tcxo_short at tt |
-| `make long` | modulator, tcxo_short and tcxo_long at tt, logged under build/long |
+| `make whole` | tcxo_smoke at tt, 8 modulator clocks, or `WHOLE_CLOCKS` |
+| `make signoff-full` | the full set (the CI set with the 256-clock modulator, its mismatch samples, tcxo_short and power), on a committed tree |
+| `make signoff-whole` | the whole set (the full set with tcxo_long), the release run, on a committed tree |
 
 ## 4. Results
 

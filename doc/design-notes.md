@@ -142,7 +142,19 @@ Every one of these runs ended. The 5 fF on O1, which slows the pair's output at 
 
 **Timestep too small at the first falling XO edge.** With 10 us steps, gear stopped at 15.26 us in the bias cell's npn13G2, where PH1D first rises. Fix: 2.5 us maximum step.
 
-**Random aborts deep into the run (open).** Full runs at tt stopped with 'timestep too small' at 70 ms (mu 0.75, clock 142, as clk_cmp and PH2D fall) and 23 ms (mu 0.5, clock 46, in the bias cell's npn13G2 as the steering ends). A kick through IBIAS_OTA into the bias loop is suspected. An 8-clock run at mu 0.75 showed the loop working: the feedback polarity is right, every clock's change of the differential state equals 0.0960 V for each Ib-clock of net current against 0.0966 V from 2 Ib 8 T / C_INT, the outputs stay within 0.43 to 0.85 V, and D_DSM settles 146 ns after the comparator clock rises.
+**Random aborts deep into the run.** Full runs of the first cut at tt stopped with 'timestep too small' at 70 ms (mu 0.75, clock 142, as clk_cmp and PH2D fall) and 23 ms (mu 0.5, clock 46, in the bias cell's npn13G2 as the steering ends). They were stops of the kind traced below. An 8-clock run at mu 0.75 showed the loop working: the feedback polarity is right, every clock's change of the differential state equals 0.0960 V for each Ib-clock of net current against 0.0966 V from 2 Ib 8 T / C_INT, the outputs stay within 0.43 to 0.85 V, and D_DSM settles 146 ns after the comparator clock rises.
+
+**CPU levers.** The DAC's per-group NOR and inverters (130 devices) moved into the logic, which now drives both switch gates and both dump gates of every unit group. The logic's outputs reach the switches through bridges with the edge of an sg13g2_buf_1 into about 35 fF (150 ps) in place of 36 buffer cells, and each gate line carries 30 fF of wire. PH2 and PH2D went, because the integrator never used them, and the comparator clock moved from the edge that ends the steering to the next rising edge, so each modulator clock has 7 logic edges where it had 9. With the looser abstol and vntol as well, a 16-clock copy of the modulator deck at tt took 118 s of transient analysis, 6.5 s for each clock (design run of 2026-12-21 on the netlists of 3abf70d with the comparator's wire loads), where the first cut took 20 to 21 s for each clock (86 to 92 min for 256 clocks).
+
+**The levers kept the decisions.** Two 16-clock runs at tt with the code fixed at a = 8 and b = -853/128, the first cut against the levers alone (both with a 1e-16 C charge tolerance, so that both ended), gave the same 16 decisions. Each clock's change of the integrator state agreed within 0.6 mV, but the state itself differed by 6.3 mV after the first clock from reset and by 2.6 to 3.1 mV from then on. The 1 mV check therefore holds for the changes and not for the absolute state. Over a window the offset moves the density by less than 0.0001, and its cause in the first clock is not traced.
+
+**Bridge edges of 50 ps stopped the run.** With 50 ps bridge edges the modulator stopped at 366.2 us, the first PH1 fall after reset, with or without the new capacitors. With 150 ps edges the same deck ran on.
+
+**The comparator's set-reset flip stopped runs.** A 256-clock run stopped 140 ns after a comparator clock edge (7.996 ms at mu 0.5), where the step had grown to 30 ns during the latch's regeneration and RSTB was falling. The set-reset nodes SETB, RSTB, Q and QB now carry 50 fF MIM capacitors, which slow its edges to a few ns, and the stack nodes of the comparator and of the integrator's switch logic carry 10 fF. Three runs at mu 0.25, 0.5 and 0.75 then went 852 XO periods each without a stop, but later runs still stopped at PH1, PH1D and comparator clock edges.
+
+**The co-simulated logic cannot be backed up.** Every later stop came right after the message 'XSPICE time is behind vtime', which d_cosim prints when ngspice backs up a time step behind the time that the Verilated logic has already reached. The XO clock of the modulator bench is a digital source, which puts no time point on its edges, so ngspice stepped past an edge by up to 2.5 us, the logic ran to the edge and changed its outputs there, and the step was backed up with the logic left ahead. A 1e-16 C charge tolerance made such stops rarer (one stop at 28.05 ms in three runs) but not rare enough, and delayed copies of the clocks on dummy nets moved the first stop to 15.3 us. Fix: a dummy pulse source puts time points on every clock edge (at 0 and 1 ns, the clock's delay). The modulator smoke bench then ran at tt, ss_cold and ff_hot without one backup and without the tighter charge tolerance, with the same densities to 0.0001 (design runs of 9ce5971, 338 to 361 s of CPU each). In the whole-circuit benches the clock is the slicer's edge, found by a bridge inside a step, so the logic sees it 2 ns later, which stands for its clock buffer. This left 5 short backups of about 1 ns in the first 2 ms of tcxo_short, against 52 before, none of them fatal so far.
+
+**The formula now uses the bias cell's resistors, and the DAC falls short of it.** The modulator and whole-circuit benches take Ia and Ib from the last segment of the PTAT and VBE/R resistor strings over their unit counts (4 and 8). The three 256-clock runs at tt (section 3 of doc/long-runs.md) miss by +0.027 at mu 0.25 (a = -8) and by -0.023 at mu 0.5 and 0.75 (a = +8), so the error follows the sign of a. It is an Ia/Ib ratio of the DAC's units about 1.2 % below the resistors' ratio, as the operating points of the DAC mismatch check show (section 9). The density corrected by the integrator's residue agreed with the plain 256-clock count within 0.00003 in all three runs.
 
 ## 9. DAC mismatch check
 
