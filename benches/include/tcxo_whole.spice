@@ -89,8 +89,9 @@ vb0  b0  0 0
 * Start state
 * ============================================================================
 
-* First guesses are the state at a motional current peak at each corner,
-* which the supply tells apart, as in dc_step.
+* First guesses are the whole circuit's own state at a motional current
+* peak at each corner, which the supply tells apart. They are not the
+* dc_step states (2.2 % less start current at tt).
 .control
 let trials = trials_cs
 set start_trials    = "$&trials"
@@ -101,25 +102,37 @@ set start_vrep_node = xcore.vrep
 set start_periods   = 32
 
 let start_supply = @vdd[dc]
-set start_current = 151n
-set start_vfilt   = 0.265
-set start_x1      = 0.284
-set start_x2      = 0.279
-set start_vrep    = 0.294
+set start_current = 147.7n
+set start_vfilt   = 0.2636
+set start_x1      = 0.2834
+set start_x2      = 0.2828
+set start_vrep    = 0.2932
 if start_supply < 1.14
-  set start_current = 195.0n
-  set start_vfilt   = 0.3822
-  set start_x1      = 0.3630
-  set start_x2      = 0.3570
-  set start_vrep    = 0.3733
+  set start_current = 193.2n
+  set start_vfilt   = 0.3816
+  set start_x1      = 0.3612
+  set start_x2      = 0.3629
+  set start_vrep    = 0.3716
 end
 if start_supply > 1.26
-  set start_current = 224.8n
-  set start_vfilt   = 0.1905
-  set start_x1      = 0.1692
-  set start_x2      = 0.1834
-  set start_vrep    = 0.1856
+  set start_current = 222.1n
+  set start_vfilt   = 0.1892
+  set start_x1      = 0.1694
+  set start_x2      = 0.1829
+  set start_vrep    = 0.1857
 end
+
+* Two XO periods under reset clock the logic model into its reset state
+* before the search. Unclocked, it leaves the integrator in another reset
+* state (its output near 0.6 V against 1.18 V), which raises the bias
+* currents by 1 % and the first trial's growth by 2e-5 per period.
+let prime_stop = 2/32768
+let prime_step = prime_stop/200
+set prime_stop_s = "$&prime_stop"
+set prime_step_s = "$&prime_step"
+save x1
+tran $prime_step_s $prime_stop_s 0 $prime_step_s
+destroy all
 .endc
 
 .include $ROOT/benches/include/xo_start.spice
