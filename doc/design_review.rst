@@ -133,8 +133,8 @@ The first circuit was reviewed as transistors, and the split of the benches into
    * - 17
      - Long transients stopped with 'timestep too small' at free-running edges, because the kit's PSP103 has no Newton limiting.
      - blocks every long row
-     - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load. Stack nodes of the comparator's set-reset stage carry 10 fF and its outputs 50 fF MIM capacitors. The logic's outputs reach the switches as cell edges. Each long bench prints its rejected time points.
-     - dc_step runs to its end at every corner in CI. The 256-clock modulator runs at tt are listed in ``doc/long-runs.md``.
+     - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load, the slicer's starved rails and outputs and the comparator's set-reset nodes carry MIM capacitors, and the logic's outputs reach the switches as cell edges. A second cause was found: ngspice backed up steps behind the co-simulated logic's time at clock edges. The modulator bench puts time points on every clock edge, and the whole-circuit benches give the slicer's edge to the logic 2 ns late. Each long bench prints its rejected time points.
+     - dc_step at every corner in CI, and the 256-clock modulator runs at tt in ``doc/long-runs.md``. The power bench still stops (pending).
    * - 18
      - The plan assumed 1 to 3 us for a device evaluation, against 11 us measured, so a full sign-off was near 55 core-hours.
      - blocks CI and the full sign-off

@@ -81,45 +81,47 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME on 2026-12-20 at 20:57 UTC (`signoff run signoff/elmtick.toml`, SIGNOFF OPEN after 691 s of wall time on 8 cores). The others come from the runs that `doc/long-runs.md` lists. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME (CI_RUN). The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| rneg_state0 (-Re Z over ESR, C_L1 off) | at least 3 | 15.19 | 16.11 | 13.44 | CI |
-| rneg_state1 (-Re Z over ESR, C_L1 on) | at least 3 | 4.59 | 3.63 | 5.51 | CI |
-| pulling_span | at least 90 ppm | 161.4 | 152.4 | 171.7 | CI |
-| ota_dm_phase_margin | at least 60 deg | 89.1 | 89.2 | 89.0 | CI |
-| ota_cm_phase_margin | at least 45 deg | 91.8 | 98.9 | 90.7 | CI |
-| bias_startup (worse of 1 ms and 1 s ramps) | at most 2 % | 0.006 | 0.007 | 0.027 | CI |
-| dc_step | at most 10 mV | not measured (the run stopped at 9.0 ms) | not measured (the run stopped at 1.7 ms) | 28.2 mV | CI |
-| bit_density, bit_density_mismatch | 0.01 | not measured (runs stopped) | not run | not run | long runs |
-| power | at most 3 uW | not measured | | | long runs |
-| whole_bit_density, whole_oscillation and their typical rows | | not run | not run | not run | long runs |
+CI_ROWS
+| dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | design runs 7 to 9 of dc_step |
+| bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of f6ea5e6 |
+| bit_density_mismatch | sigma at most 0.01 | not run (the operating-point check gives 0.062) | | | |
+| power | at most 3 uW | not measured, the bench stops | | | design notes, section 10 |
+| whole_bit_density, whole_oscillation | 0.025, at least 0.95 | tcxo_short not ended yet | not run | not run | doc/long-runs.md |
+| whole_bit_density_typical, whole_oscillation_typical | 0.01, at least 0.9 | not run | | | |
 | frequency_error, model_agreement, logic and flow rows | | not built | | | |
 
-The OTA's DC gain in the same run is 88.9 dB at tt, 91.6 dB at ss_cold and 78.7 dB at ff_hot. At tt in an earlier run of dc_step during design, the worst step was 7.5 mV (adjacent) and 4.5 mV (settled), with the planted fault giving 19.3 mV, but that run also lost one start trial to the abort described in section 6.
+The rows of the project's own in the CI set hold short runs of the same quantities. Their figures at each corner are given below, from the same CI run.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+CI_OWN_ROWS
+
+The bit-density rows miss because the DAC's Ia/Ib unit ratio lies about 1.2 % below the ratio of the bias cell's PTAT and VBE/R resistor currents, which the formula takes, and at a = 8 the density moves by about 2 for each unit of ratio error. The density corrected by the integrator's residue agreed with the plain count within 0.00003 over 256 clocks. In the whole circuit the integrator sits with both outputs at the supply, so the whole-circuit density is not yet a figure of the modulator (section 6).
 
 ## 5. Cost of the benches
 
-Each time point of the whole modulator costs about 20 ms here, because the kit's PSP model takes about 11 us for each evaluation and each point takes about 4.5 Newton iterations. The table gives the CPU time of one run of each bench at tt, measured in the design runs that `doc/long-runs.md` and `doc/design-notes.md` name.
+Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its devices times its Newton iterations times its time points. The table gives the CPU of one run of each bench at tt from a named run, against the target of each run in the plan. The design runs were made while other simulations shared the machine, so their CPU may read a little high.
 
-| Bench | Runs in a full sign-off | CPU of one run at tt |
-|---|---|---|
-| pierce_ac | 3 | about 1.5 min |
-| ota_loop | 3 | 16 s |
-| bias_start | 3 | 47 s |
-| dc_step | 3, and 3 more for the planted fault | about 10 min |
-| modulator, 256 clocks | 9, and 20 mismatch samples | 86 to 92 min |
-| power, 16 modulator clocks | 1 | about 40 min (estimate) |
-| tcxo_short, 2048 XO periods | 3 | about 2 hours (estimate) |
-| tcxo_long, 4096 XO periods | 1 | about 4 hours (estimate) |
+| Bench | Set | Runs | CPU of one run at tt | Run | Target |
+|---|---|---|---|---|---|
+CI_COST_ROWS
+| dc_step | ci | 3, and 3 for its fault | 10.4 min | design run 7 of dc_step | 8 min |
+| modulator_smoke, 32 clocks | ci | 3 | 5.9 min | design run of 9ce5971 | 5 min |
+| tcxo_smoke, 8 clocks | ci | 3 | 15.0 min | design run of aeb9735 | 10 min |
+| dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
+| modulator, 256 clocks | full | 9, and 20 mismatch samples | 52 min with a 1e-16 C charge tolerance | design runs of f6ea5e6 | 30 min |
+| tcxo_short, 2048 XO periods | full | 3 | about 3 hours (estimate from 5.3 s for each period) | not ended | 150 min |
+| power, 16 modulator clocks | full | 1 | not ended, about 70 to 120 min (estimate) | design notes, section 10 | 60 min |
+| tcxo_long, 4096 XO periods | whole | 1 | about 6 hours (estimate) | not run | 270 min |
 
-A full sign-off at the bench lengths of the architecture would take about 55 core-hours, against the 200 core-minutes that the architecture budgets for CI. CI therefore runs pierce_ac, ota_loop, bias_start and dc_step (the spec check took 329 s of wall time on 8 cores in the run above), and the other benches stay in `benches/long.toml`.
+`.ci/run` printed CI_CPU core-minutes for the whole run, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU, and the modulator smoke bench no longer needs the tighter charge tolerance that the 256-clock runs of f6ea5e6 carried. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
 
 ## 6. Open problems
 
-Transients with the crystal or the modulator stopped with 'timestep too small', in a message that names the npn13G2 of the bias cell (9.0 ms in dc_step at tt, 1.7 ms at ss_cold). The stops come from free-running edges of a few fF, which the kit's PSP103, having no Newton limiting, cannot cross in one time step (design notes, section 7). With wire loads and MIM capacitors on the slicer chain, dc_step ran to its end at tt, ss_cold and ff_hot in design runs. The long benches have not been run since, so they can still stop. The d_cosim model of the logic also reports that its time runs ahead of the simulator's by up to 1 us in long runs.
+The long transients stopped at free-running edges of a few fF, where the kit's PSP103 has no Newton limiting, and at the logic's clock edges, where ngspice backed up a step behind the time that the co-simulated logic had already reached. The slicer, the comparator, the integrator's switch logic and the C_L1 drivers now carry their wire loads and capacitors, the modulator bench puts time points on every clock edge, and the whole-circuit benches hand the slicer's edge to the logic 2 ns late. dc_step ends at every corner and the modulator runs 256 clocks to their end. The power bench, whose logic is transistors clocked by the slicer, still stops within a few XO periods (design notes, section 10).
 
-In those runs dc_step gives 11.0 mV at tt, 14.1 mV at ss_cold and 29.9 mV at ff_hot, where X2's level depends on the state and the drain trough is only 91 mV. The start search now begins at each corner's own state and lands 0.011 to 0.14 % from it. The slicer draws 145 nA at ff_hot against a budget of 60 nA.
-
-The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.
+The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 %, and the DAC mismatch check shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the integrator sits at the supply, so tcxo_smoke's density is noise, and its start search finds the steady amplitude with C_L1 off. dc_step still misses 10 mV at every corner, and the drain clips at ff_hot. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

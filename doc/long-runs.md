@@ -17,8 +17,47 @@ No full or whole run has been made yet. The modulator, tcxo_short and power benc
 
 ## 3. Design runs
 
-RUNS_TABLE
+The runs below were made with `signoff sim` on the stated commit, or with ngspice on a copy of the deck that `signoff sim` composed, which the table says. Each ran on one thread at tt unless the table names another corner. Figures are those the bench printed. CPU is that of the ngspice process.
+
+The 256-clock modulator runs are listed first.
+
+| Commit | Deck | mu | Outcome | density / formula / error | CPU |
+|---|---|---|---|---|---|
+| cc2fde9 | as committed | 0.5 | stopped at 4.58 ms with 'timestep too small', 140 ns after a comparator clock edge | none | about 1 min |
+| cc2fde9 | as committed | 0.25, 0.75 | ended by hand at about 1 min to restart with a tighter charge tolerance | none | |
+| 1014805 | as committed, chgtol 1e-16 | 0.75 | stopped at 28.05 ms, at a PH1 and comparator clock edge | none | not recorded |
+| 1014805 | as committed, chgtol 1e-16 | 0.25, 0.5 | ended by hand at about 32 min when the comparator's capacitors changed | none | |
+| c90a645 | as committed | all three | stopped at 366.2 us, the first PH1 fall after reset | none | not recorded |
+| c90a645 | copy, maximum step 2.49 us | 0.5 | stopped at 7.996 ms, 140 ns after a comparator clock edge | none | not recorded |
+| c886025 | as committed | all three | stopped at 15.3 us, the first PH1D rise | none | not recorded |
+| f6ea5e6 | copy of c90a645's deck with chgtol 1e-16, equal to f6ea5e6's | 0.25 | ended | 0.269521 / 0.242155 / +0.0274 | 52 min |
+| f6ea5e6 | as above | 0.5 | ended | 0.484364 / 0.507845 / -0.0235 | 53 min |
+| f6ea5e6 | as above | 0.75 | ended | 0.734371 / 0.757845 / -0.0235 | 51 min |
+MOD_9CE
+
+In the three runs that ended, Ia and Ib were 3.960 nA and 4.015 nA, the density corrected by the integrator's residue agreed with the plain count within 0.00003, the integrator's outputs stayed within 0.39 to 1.17 V, and about one time point in five was rejected (66303 to 68434 of about 350000). The error follows the sign of a (a = -8 at mu 0.25, +8 above), as an Ia/Ib ratio error of about 1.2 % does.
+
+The short CI benches were run at their corners while designing. The table lists the runs of the modulator and whole-circuit smoke benches.
+
+| Bench | Commit | Corner | Outcome | Figures | CPU |
+|---|---|---|---|---|---|
+| modulator_smoke | 1014805 | ff_hot | ended | rc_error 0.041 | 7.4 min |
+| modulator_smoke | 1014805 | ss_cold | stopped at 381.5 us, a PH1D edge | none | |
+| modulator_smoke | 9ce5971 (the deck without chgtol, before the commit) | tt, ss_cold, ff_hot | ended without a backup of the logic | rc_error 0.030, 0.012, 0.041 | 5.9, 5.6, 6.0 min |
+| tcxo_smoke | cc2fde9 | tt | stopped at 3.07 ms | start residual 0.38 % | |
+| tcxo_smoke | c90a645 | tt | ended | start residual 4.0 %, rc_error 0.079, amp_ratio 0.989, envelope +0.019 %, A1 79.8 mV, trough 199 mV | 18.3 min |
+| tcxo_smoke | 18a0fa1 | tt, ss_cold, ff_hot | ended | start residual 0.13, 0.054, 0.035 %, envelope -0.44, -0.50, +0.002 %, trough 193, 246, 31 mV, rc_error 0.40, 0.16 and none at ff_hot | 13.7, 14.4, 15.0 min |
+| tcxo_smoke | aeb9735 | tt | ended | start residual 0.13 %, rc_error 0.54, amp_ratio 0.998, envelope -0.011 %, A1 84.0 mV, trough 193 mV | 15.0 min |
+
+The whole-circuit runs are listed last.
+
+| Bench | Commit | Outcome | CPU |
+|---|---|---|---|
+| tcxo_short | f6ea5e6 | ended by hand in its main transient at about 30 min, to restart with the logic's clock delay | 30 min |
+SHORT_9CE
+| power | 59e712d, d6b565d | stopped in the start search (30.4 us) and in the main transient (183.1 us); design notes, section 10 | 12.5 min, about 37 min |
+
 
 ## 4. Open
 
-OPEN_TEXT
+No long bench has run at ss_cold or ff_hot, and no full or whole run has been made. The bit-density rows miss at tt, tcxo_short has not reached its end, and the power bench stops.
