@@ -134,6 +134,30 @@ Every one of these runs ended. The 5 fF on O1, which slows the pair's output at 
 
 **A Newton search on the current and the filter together was dropped.** Each trial measured the growth and the filter's drift per period, and a Jacobian from two offset trials (10 % in current and 5 mV in filter), updated by Broyden's rule, gave a Newton step on both. From the tt guesses it reached ff_hot within 0.073 % in seven trials, but at tt it ended 1.5 % off and at ss_cold it ran away. Even at the steady state the filter drifts by up to about 1e-5 V per period, which the step read as a current error. At ss_cold the growth hardly depends on the current at a fixed filter voltage (about -2.3e-4 per period from 130 to 440 nA at 0.39 to 0.42 V), so the Jacobian was nearly singular there. At a fixed crystal current the filter settles within about 20 periods at tt (its drift changed by 0.048 per period for each volt of offset), so carrying it from trial to trial is enough once the first guess is near.
 
+**The whole circuit starts from its own states.** The whole circuit does not settle where dc_step does (2.2 % less start current at tt), so tcxo_whole.spice picks its first guesses by the supply from searches of its own. Start-only copies of the tcxo_smoke deck ran twelve 32-period trials at each corner from the dc_step guesses, at about 4 s of CPU per XO period (2 min per trial, 23 to 25 min per search). The tt search swung by about 3 % for its first four trials and settled after seven. The table gives the end states at the last current peak, as the bench holds them.
+
+| Corner | Start current | Filter | X1 | X2 | VREP | Residual of the last trial |
+|---|---|---|---|---|---|---|
+| tt | 147.7 nA | 0.2636 V | 0.2834 V | 0.2828 V | 0.2932 V | 0.030 % |
+| ss_cold | 193.2 nA | 0.3816 V | 0.3612 V | 0.3629 V | 0.3716 V | 0.073 % |
+| ff_hot | 222.1 nA | 0.1892 V | 0.1694 V | 0.1829 V | 0.1857 V | 0.046 % |
+
+Once a search has settled, its residual scatters from trial to trial between 0.005 and 0.17 % with the growth fit, and more trials do not lower it. From the new guesses the residual was 0.13, 0.054 and 0.035 % (tt, ss_cold, ff_hot) after two trials and 0.059, 0.094 and 0.17 % after four, so tcxo_smoke runs two trials, which saves about 4 CPU-minutes.
+
+**The first trial of a run started from another state.** From the exact end state of the tt search, a new run's first trial grew by 2.1e-5 per period (4 % residual), where the trial that had ended in that state grew by 1e-8. In that first trial the integrator, held in reset, drifted at its output from 1.17 V to 0.60 V and the bias cell's PTAT voltage was 1.1 % higher, while in the second trial the output stayed at 1.18 V. ngspice keeps the d_cosim logic model across reset, and the model starts unclocked. Fix: the deck runs two XO periods under reset before the search (about 10 s of CPU), after which the first trial from the same state grew by 1.3e-6 per period. The end states above come from later trials and are not affected.
+
+The tcxo_smoke runs below were made with `signoff sim signoff/elmtick.toml tcxo_smoke` at each corner with these guesses and two trials. Each ran to its end, and the CPU is that of the whole deck.
+
+| Corner | start_residual | CPU | rc_error | swing_mv | envelope_change_pct | amp_ratio | a1_mv | trough_mv | Rejected / accepted points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.13 % | 13.7 min | -0.400 | 0.029 | -0.44 % | 0.9936 | 83.8 | 193.0 | 7602 / 31408 |
+| ss_cold | 0.054 % | 14.4 min | -0.159 | 0.056 | -0.50 % | 0.9904 | 101.4 | 245.9 | 8630 / 32581 |
+| ff_hot | 0.035 % | 15.0 min | not computed | 0 | 0.002 % | 1.0000 | 132.8 | 30.6 | 8442 / 33189 |
+
+**The modulator does not integrate in the whole circuit (open).** At every corner the integrator's state at the comparator clock stays within 0.2 mV of zero, and the feedback swing that the bench finds is 0.03 to 0.06 mV against about 190 mV, so the residue-corrected density carries no information. At ff_hot every decision is 0, the swing cannot be found, and the run's figures are voided by the division error. Its drain trough of 30.6 mV is far below the 100 mV that the row asks.
+
+**The envelope falls at tt and ss_cold (open).** The search runs with the logic in reset and C_L1 off. At ff_hot, where every decision is 0 and C_L1 stays off, the printed envelope held within 0.002 %. At tt and ss_cold, where the decisions switch C_L1, it fell by 0.44 and 0.50 % over the second half, beyond the -0.3 % limit, although the start was within 0.13 % of the steady amplitude in reset. The running circuit therefore settles to another amplitude than the reset state that the search finds.
+
 ## 8. Modulator bench
 
 **The figures were never printed.** Vectors made with let before the transient are out of scope after it. Fix: the window and clock count are rebuilt after the transient from shell variables.
