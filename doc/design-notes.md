@@ -154,6 +154,8 @@ The tcxo_smoke runs below were made with `signoff sim signoff/elmtick.toml tcxo_
 | ss_cold | 0.054 % | 14.4 min | -0.159 | 0.056 | -0.50 % | 0.9904 | 101.4 | 245.9 | 8630 / 32581 |
 | ff_hot | 0.035 % | 15.0 min | not computed | 0 | 0.002 % | 1.0000 | 132.8 | 30.6 | 8442 / 33189 |
 
+From the dc_step guesses with four trials, the same deck at tt ended its search 2.0 % off and took 18.1 min of CPU, with an envelope change of -0.56 % and the same swing of 0.03 mV.
+
 **The modulator does not integrate in the whole circuit (open).** At every corner the integrator's state at the comparator clock stays within 0.2 mV of zero, and the feedback swing that the bench finds is 0.03 to 0.06 mV against about 190 mV, so the residue-corrected density carries no information. At ff_hot every decision is 0, the swing cannot be found, and the run's figures are voided by the division error. Its drain trough of 30.6 mV is far below the 100 mV that the row asks.
 
 **The envelope falls at tt and ss_cold (open).** The search runs with the logic in reset and C_L1 off. At ff_hot, where every decision is 0 and C_L1 stays off, the printed envelope held within 0.002 %. At tt and ss_cold, where the decisions switch C_L1, it fell by 0.44 and 0.50 % over the second half, beyond the -0.3 % limit, although the start was within 0.13 % of the steady amplitude in reset. The running circuit therefore settles to another amplitude than the reset state that the search finds.
