@@ -264,7 +264,13 @@ dowhile state_k < 4
   end
   let state_k = state_k + 1
 end
-let residue = (states[windows] - states[0])/swing
+
+* no corrected density unless one dither state has clocks of both decisions
+set rc_ok = 0
+if best > 0
+  set rc_ok = 1
+  let residue = (states[windows] - states[0])/swing
+end
 
 * ============================================================================
 * Figures
@@ -273,12 +279,9 @@ let residue = (states[windows] - states[0])/swing
 let ia_avg       = ptat_v/$r_ptat_s/4
 let ib_avg       = vbe_v/$r_vbe_s/8
 let density      = bit_avg/vdd_avg
-let density_rc   = (ones + residue)/windows
 let mu_formula   = ($a_applied*ia_avg + $b_applied*ib_avg)/(4*ib_avg) + 0.5
 let bd_error     = density - mu_formula
 let bd_error_abs = abs(bd_error)
-let rc_error     = density_rc - mu_formula
-let rc_error_abs = abs(rc_error)
 let ia_na        = ia_avg*1e9
 let ib_na        = ib_avg*1e9
 let swing_mv     = swing*1000
@@ -299,12 +302,19 @@ echo "out_high_v = $&out_high"
 echo "out_low_v = $&out_low"
 echo "swing_mv = $&swing_mv"
 echo "density = $&density"
-echo "density_rc = $&density_rc"
 echo "mu_formula = $&mu_formula"
 echo "bd_error = $&bd_error"
 echo "bd_error_abs = $&bd_error_abs"
-echo "rc_error = $&rc_error"
-echo "rc_error_abs = $&rc_error_abs"
+if $rc_ok = 1
+  let density_rc   = (ones + residue)/windows
+  let rc_error     = density_rc - mu_formula
+  let rc_error_abs = abs(rc_error)
+  echo "density_rc = $&density_rc"
+  echo "rc_error = $&rc_error"
+  echo "rc_error_abs = $&rc_error_abs"
+else
+  echo "no corrected density: no dither state has clocks of both decisions"
+end
 echo "accepted_points = $accepted_s"
 echo "rejected_points = $rejected_s"
 set cpu_s = `ps --no-headers -o times -p $$`

@@ -300,7 +300,13 @@ dowhile state_k < 4
   end
   let state_k = state_k + 1
 end
-let residue = (states[windows] - states[0])/swing
+
+* no corrected density unless one dither state has clocks of both decisions
+set rc_ok = 0
+if best > 0
+  set rc_ok = 1
+  let residue = (states[windows] - states[0])/swing
+end
 
 * ============================================================================
 * Envelope
@@ -352,12 +358,9 @@ meas tran x1_bottom min v(x1) from=$zla_s to=$zlb_s
 let ia_avg       = ptat_v/$r_ptat_s/4
 let ib_avg       = vbe_v/$r_vbe_s/8
 let density      = bit_avg/supply
-let density_rc   = (ones + residue)/windows
 let mu_formula   = (8*ia_avg + $b_applied*ib_avg)/(4*ib_avg) + 0.5
 let bd_error     = density - mu_formula
 let bd_error_abs = abs(bd_error)
-let rc_error     = density_rc - mu_formula
-let rc_error_abs = abs(rc_error)
 let a1_mv        = (x1_top - x1_bottom)/2*1000
 let trough_mv    = x2_trough*1000
 let im_first_na  = amplitude[0]*sqrt(2)*1e9
@@ -366,12 +369,19 @@ let swing_mv = swing*1000
 echo "ones = $&ones"
 echo "swing_mv = $&swing_mv"
 echo "density = $&density"
-echo "density_rc = $&density_rc"
 echo "mu_formula = $&mu_formula"
 echo "bd_error = $&bd_error"
 echo "bd_error_abs = $&bd_error_abs"
-echo "rc_error = $&rc_error"
-echo "rc_error_abs = $&rc_error_abs"
+if $rc_ok = 1
+  let density_rc   = (ones + residue)/windows
+  let rc_error     = density_rc - mu_formula
+  let rc_error_abs = abs(rc_error)
+  echo "density_rc = $&density_rc"
+  echo "rc_error = $&rc_error"
+  echo "rc_error_abs = $&rc_error_abs"
+else
+  echo "no corrected density: no dither state has clocks of both decisions"
+end
 echo "amp_ratio = $&amp_ratio"
 echo "envelope_change_pct = $&envelope_change_pct"
 echo "im_first_na = $&im_first_na"
