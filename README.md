@@ -87,10 +87,10 @@ The table gives each locked row with its figure at each corner. Every figure is 
 |---|---|---|---|---|---|
 CI_ROWS
 | dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | design runs 7 to 9 of dc_step |
-| bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of f6ea5e6 |
+| bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of 9ce5971 |
 | bit_density_mismatch | sigma at most 0.01 | not run (the operating-point check gives 0.062) | | | |
 | power | at most 3 uW | not measured, the bench stops | | | design notes, section 10 |
-| whole_bit_density, whole_oscillation | 0.025, at least 0.95 | tcxo_short not ended yet | not run | not run | doc/long-runs.md |
+| whole_bit_density, whole_oscillation | 0.025, at least 0.95 | not measured, tcxo_short stopped at 372 of 2048 periods | not run | not run | design run of 9ce5971 |
 | whole_bit_density_typical, whole_oscillation_typical | 0.01, at least 0.9 | not run | | | |
 | frequency_error, model_agreement, logic and flow rows | | not built | | | |
 
@@ -113,12 +113,12 @@ CI_COST_ROWS
 | modulator_smoke, 32 clocks | ci | 3 | 5.9 min | design run of 9ce5971 | 5 min |
 | tcxo_smoke, 8 clocks | ci | 3 | 15.0 min | design run of aeb9735 | 10 min |
 | dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
-| modulator, 256 clocks | full | 9, and 20 mismatch samples | 52 min with a 1e-16 C charge tolerance | design runs of f6ea5e6 | 30 min |
+| modulator, 256 clocks | full | 9, and 20 mismatch samples | 41 min | design runs of 9ce5971 | 30 min |
 | tcxo_short, 2048 XO periods | full | 3 | about 3 hours (estimate from 5.3 s for each period) | not ended | 150 min |
 | power, 16 modulator clocks | full | 1 | not ended, about 70 to 120 min (estimate) | design notes, section 10 | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 6 hours (estimate) | not run | 270 min |
 
-`.ci/run` printed CI_CPU core-minutes for the whole run, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU, and the modulator smoke bench no longer needs the tighter charge tolerance that the 256-clock runs of f6ea5e6 carried. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
+`.ci/run` printed CI_CPU core-minutes for the whole run, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
 
 ## 6. Open problems
 

@@ -33,9 +33,11 @@ The 256-clock modulator runs are listed first.
 | f6ea5e6 | copy of c90a645's deck with chgtol 1e-16, equal to f6ea5e6's | 0.25 | ended | 0.269521 / 0.242155 / +0.0274 | 52 min |
 | f6ea5e6 | as above | 0.5 | ended | 0.484364 / 0.507845 / -0.0235 | 53 min |
 | f6ea5e6 | as above | 0.75 | ended | 0.734371 / 0.757845 / -0.0235 | 51 min |
-MOD_9CE
+| 9ce5971 | as committed | 0.25 | ended | 0.269522 / 0.242153 / +0.0274 | 41 min |
+| 9ce5971 | as committed | 0.5 | ended | 0.484367 / 0.507847 / -0.0235 | 41 min |
+| 9ce5971 | as committed | 0.75 | ended | 0.734374 / 0.757847 / -0.0235 | 41 min |
 
-In the three runs that ended, Ia and Ib were 3.960 nA and 4.015 nA, the density corrected by the integrator's residue agreed with the plain count within 0.00003, the integrator's outputs stayed within 0.39 to 1.17 V, and about one time point in five was rejected (66303 to 68434 of about 350000). The error follows the sign of a (a = -8 at mu 0.25, +8 above), as an Ia/Ib ratio error of about 1.2 % does.
+In the six runs that ended, Ia and Ib were 3.960 nA and 4.015 nA, the density corrected by the integrator's residue agreed with the plain count within 0.00003, and the integrator's outputs stayed within 0.39 to 1.17 V. The runs of f6ea5e6 rejected about one time point in five (66303 to 68434), and those of 9ce5971, with the time points on the clock edges and the default charge tolerance, about 29400 to 30500, with no backup of the logic. The two decks gave the same densities within 0.00001. The error follows the sign of a (a = -8 at mu 0.25, +8 above), as an Ia/Ib ratio error of about 1.2 % does.
 
 The short CI benches were run at their corners while designing. The table lists the runs of the modulator and whole-circuit smoke benches.
 
@@ -54,7 +56,7 @@ The whole-circuit runs are listed last.
 | Bench | Commit | Outcome | CPU |
 |---|---|---|---|
 | tcxo_short | f6ea5e6 | ended by hand in its main transient at about 30 min, to restart with the logic's clock delay | 30 min |
-SHORT_9CE
+| tcxo_short | 9ce5971 | stopped at 11.37 ms, 372 of its 2087 XO periods, with 'timestep too small' right after the logic was backed up by 0.7 ns; the start search still used the tt guesses of dc_step | about 30 min |
 | power | 59e712d, d6b565d | stopped in the start search (30.4 us) and in the main transient (183.1 us); design notes, section 10 | 12.5 min, about 37 min |
 
 
