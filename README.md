@@ -55,7 +55,7 @@ The crystal bench model (`tests/fixtures/xtal_32k.spice`) has C1 3 fF, C0 1.2 pF
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, xschem, ngspice with its Verilator support (vlnggen), Verilator, Yosys with read_slang, Python 3 and the sign-off tool `signoff`. `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up on a fresh machine. The first runs the main job: the whole circuit at typical with its crystal started at its steady amplitude, for 8 modulator clocks (128 XO periods) after the start search. It prints the bit density so far, the density corrected by the integrator's residue, the formula's density, the motional current's amplitude ratio and envelope change, A1 and the drain trough. It takes about 15 to 20 minutes on one core.
+Two commands do all the set-up on a fresh machine. The first runs the main job: the whole circuit at typical with its crystal started at its steady amplitude, for 8 modulator clocks (128 XO periods) after the start search. It prints the bit density so far, the density corrected by the integrator's residue, the formula's density, the motional current's amplitude ratio and envelope change, A1 and the drain trough. It takes about 14 minutes on one core.
 
 ```
 make whole
@@ -67,7 +67,7 @@ The second builds everything from source and passes the tests.
 make test
 ```
 
-`make whole WHOLE_CLOCKS=256` runs the same bench for the 256 clocks of tcxo_long, which takes about 7 hours of CPU. CI does not hold the seven locked rows that need 256 modulator clocks or thousands of XO periods of the whole circuit (bit_density, bit_density_mismatch, power, whole_bit_density, whole_oscillation and their two typical rows), because their benches take from one to several hours each at the transistor level (section 5). They run in the full and whole sets, and CI holds rows of the project's own on short runs of the same quantities in their place: the modulator and whole-circuit smoke benches and the DAC mismatch check.
+`make whole WHOLE_CLOCKS=256` runs the same bench for the 256 clocks of tcxo_long, which takes about 4 to 5 hours of CPU. CI does not hold the seven locked rows that need 256 modulator clocks or thousands of XO periods of the whole circuit (bit_density, bit_density_mismatch, power, whole_bit_density, whole_oscillation and their two typical rows), because their benches take from one to several hours each at the transistor level (section 5). They run in the full and whole sets, and CI holds rows of the project's own on short runs of the same quantities in their place: the modulator and whole-circuit smoke benches and the DAC mismatch check.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signoff/pending`, runs `signoff run` on `signoff/elmtick.toml` (the ci set) with its wall time, and prints the CPU of the whole run against its budget of 200 core-minutes.
 
@@ -81,12 +81,17 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME (CI_RUN). The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit f5e0f7f on 2026-12-21 from 03:48 to 04:22 UTC (`signoff run signoff/elmtick.toml`, the ci set, SIGNOFF OPEN after 1991 s of wall time on 8 cores that other simulations shared). The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-CI_ROWS
-| dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | design runs 7 to 9 of dc_step |
+| rneg_state0 (-Re Z over ESR, C_L1 off) | at least 3 | 15.17 | 16.10 | 13.42 | CI |
+| rneg_state1 (-Re Z over ESR, C_L1 on) | at least 3 | 4.58 | 3.63 | 5.52 | CI |
+| pulling_span | at least 90 ppm | 161.6 | 152.5 | 171.8 | CI |
+| ota_dm_phase_margin | at least 60 deg | 89.1 | 89.2 | 89.0 | CI |
+| ota_cm_phase_margin | at least 45 deg | 91.8 | 98.9 | 90.7 | CI |
+| bias_startup (worse of 1 ms and 1 s ramps) | at most 2 % | 0.026 | 0.012 | 0.028 | CI |
+| dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | CI, each run to its end |
 | bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of 9ce5971 |
 | bit_density_mismatch | sigma at most 0.01 | not run (the operating-point check gives 0.062) | | | |
 | power | at most 3 uW | not measured, the bench stops | | | design notes, section 10 |
@@ -98,7 +103,12 @@ The rows of the project's own in the CI set hold short runs of the same quantiti
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-CI_OWN_ROWS
+| modulator_smoke_density (32 clocks, mu 0.75) | at most 0.01 | 0.030 | 0.012 | 0.041 |
+| dac_mismatch_sigma (20 operating points) | at most 0.01 | 0.062 | 0.056 | 0.074 |
+| tcxo_smoke_start | at most 0.002 | 0.0013 | 0.0014 | 0.0002 |
+| tcxo_smoke_envelope | at least -0.3 % | -0.011 % | -0.148 % | -0.548 % |
+| tcxo_smoke_density | at most 0.01 | 0.54 | 0.57 | 0.14 |
+| drain_trough | at least 100 mV | 193 mV | 245 mV | 31 mV |
 
 The bit-density rows miss because the DAC's Ia/Ib unit ratio lies about 1.2 % below the ratio of the bias cell's PTAT and VBE/R resistor currents, which the formula takes, and at a = 8 the density moves by about 2 for each unit of ratio error. The density corrected by the integrator's residue agreed with the plain count within 0.00003 over 256 clocks. In the whole circuit the integrator sits with both outputs at the supply, so the whole-circuit density is not yet a figure of the modulator (section 6).
 
@@ -108,17 +118,19 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 
 | Bench | Set | Runs | CPU of one run at tt | Run | Target |
 |---|---|---|---|---|---|
-CI_COST_ROWS
-| dc_step | ci | 3, and 3 for its fault | 10.4 min | design run 7 of dc_step | 8 min |
-| modulator_smoke, 32 clocks | ci | 3 | 5.9 min | design run of 9ce5971 | 5 min |
-| tcxo_smoke, 8 clocks | ci | 3 | 15.0 min | design run of aeb9735 | 10 min |
+| pierce_ac | ci | 3 | 0.8 min | the CI deck at tt, run again alone | 3 min |
+| ota_loop | ci | 3 | 0.15 min | the CI deck at tt, run again alone | 3 min |
+| bias_start | ci | 3 | 0.24 min | the CI deck at tt, run again alone | 3 min |
+| dc_step | ci | 3, and 3 for its fault | 9.8 min | CI | 8 min |
+| modulator_smoke, 32 clocks | ci | 3 | 5.7 min | CI | 5 min |
+| tcxo_smoke, 8 clocks | ci | 3 | 13.6 min | CI | 10 min |
 | dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
 | modulator, 256 clocks | full | 9, and 20 mismatch samples | 41 min | design runs of 9ce5971 | 30 min |
-| tcxo_short, 2048 XO periods | full | 3 | about 3 hours (estimate from 5.3 s for each period) | not ended | 150 min |
+| tcxo_short, 2048 XO periods | full | 3 | about 2.2 hours (estimate from 3.6 s for each XO period) | the stopped design run of 9ce5971 | 150 min |
 | power, 16 modulator clocks | full | 1 | not ended, about 70 to 120 min (estimate) | design notes, section 10 | 60 min |
-| tcxo_long, 4096 XO periods | whole | 1 | about 6 hours (estimate) | not run | 270 min |
+| tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed CI_CPU core-minutes for the whole run, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
+`.ci/run` printed 128.5 core-minutes for the whole run, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
 
 ## 6. Open problems
 
