@@ -176,7 +176,7 @@ From the dc_step guesses with four trials, the same deck at tt ended its search 
 
 **Bridge edges of 50 ps stopped the run.** With 50 ps bridge edges the modulator stopped at 366.2 us, the first PH1 fall after reset, with or without the new capacitors. With 150 ps edges the same deck ran on.
 
-**The comparator's set-reset flip stopped runs.** A 256-clock run stopped 140 ns after a comparator clock edge (7.996 ms at mu 0.5), where the step had grown to 30 ns during the latch's regeneration and RSTB was falling. The set-reset nodes SETB, RSTB, Q and QB now carry 50 fF MIM capacitors, which slow its edges to a few ns, and the stack nodes of the comparator and of the integrator's switch logic carry 10 fF. Three runs at mu 0.25, 0.5 and 0.75 then went 852 XO periods each without a stop, but later runs still stopped at PH1, PH1D and comparator clock edges.
+**The comparator's set-reset flip stopped runs.** A 256-clock run stopped 140 ns after a comparator clock edge (7.996 ms at mu 0.5), where the step had grown to 30 ns during the latch's regeneration and RSTB was falling. The set-reset nodes SETB, RSTB, Q and QB now carry 50 fF MIM capacitors, which slow its edges to a few ns, and the stack nodes of the comparator and of the integrator's switch logic carry 10 fF. In copies of the deck with ideal 50 fF capacitors in place of the MIM ones, three runs at mu 0.25, 0.5 and 0.75 went 852 XO periods each without a stop, but the committed deck with the MIM capacitors still stopped at PH1, PH1D and comparator clock edges.
 
 **The co-simulated logic cannot be backed up.** Every later stop came right after the message 'XSPICE time is behind vtime', which d_cosim prints when ngspice backs up a time step behind the time that the Verilated logic has already reached. The XO clock of the modulator bench is a digital source, which puts no time point on its edges, so ngspice stepped past an edge by up to 2.5 us, the logic ran to the edge and changed its outputs there, and the step was backed up with the logic left ahead. A 1e-16 C charge tolerance made such stops rarer (one stop at 28.05 ms in three runs) but not rare enough, and delayed copies of the clocks on dummy nets moved the first stop to 15.3 us. Fix: a dummy pulse source puts time points on every clock edge (at 0 and 1 ns, the clock's delay). The modulator smoke bench then ran at tt, ss_cold and ff_hot without one backup and without the tighter charge tolerance, with the same densities to 0.0001 (design runs of 9ce5971, 338 to 361 s of CPU each). In the whole-circuit benches the clock is the slicer's edge, found by a bridge inside a step, so the logic sees it 2 ns later, which stands for its clock buffer. This left 5 short backups of about 1 ns in the first 2 ms of tcxo_short, against 52 before, none of them fatal so far.
 
