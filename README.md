@@ -81,7 +81,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit f5e0f7f on 2026-12-21 from 03:48 to 04:22 UTC (`signoff run signoff/elmtick.toml`, the ci set, SIGNOFF OPEN after 1991 s of wall time on 8 cores that other simulations shared). The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit f5e0f7f on 2026-12-21 from 03:48 to 04:22 UTC (`signoff run signoff/elmtick.toml`, the ci set, SIGNOFF OPEN after 1991 s of wall time on 8 cores that other simulations shared). The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A second run of `.ci/run` at commit 7379bbe, after changes to the documents and to the reasons in `signoff/pending` only, gave the same figures to the last digit (SIGNOFF OPEN, 2253 s of wall time, 141.1 core-minutes). A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | power, 16 modulator clocks | full | 1 | not ended, about 70 to 120 min (estimate) | design notes, section 10 | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed 128.5 core-minutes for the whole run, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
+`.ci/run` printed 128.5 and 141.1 core-minutes in its two runs, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
 
 ## 6. Open problems
 
