@@ -180,6 +180,10 @@ From the dc_step guesses with four trials, the same deck at tt ended its search 
 
 **The co-simulated logic cannot be backed up.** Every later stop came right after the message 'XSPICE time is behind vtime', which d_cosim prints when ngspice backs up a time step behind the time that the Verilated logic has already reached. The XO clock of the modulator bench is a digital source, which puts no time point on its edges, so ngspice stepped past an edge by up to 2.5 us, the logic ran to the edge and changed its outputs there, and the step was backed up with the logic left ahead. A 1e-16 C charge tolerance made such stops rarer (one stop at 28.05 ms in three runs) but not rare enough, and delayed copies of the clocks on dummy nets moved the first stop to 15.3 us. Fix: a dummy pulse source puts time points on every clock edge (at 0 and 1 ns, the clock's delay). The modulator smoke bench then ran at tt, ss_cold and ff_hot without one backup and without the tighter charge tolerance, with the same densities to 0.0001 (design runs of 9ce5971, 338 to 361 s of CPU each). In the whole-circuit benches the clock is the slicer's edge, found by a bridge inside a step, so the logic sees it 2 ns later, which stands for its clock buffer. This left 5 short backups of about 1 ns in the first 2 ms of tcxo_short, against 52 before, none of them fatal so far.
 
+**A retry inside the deck was dropped.** Running a stopped transient again with a 2 % shorter maximum step, after a `reset` that gives the logic a fresh co-simulation, ended the modulator smoke bench at ss_cold on its second attempt. But signoff voids a run on any ngspice error, the first attempt's included, and the second attempt's integrator sat with both outputs near the supply (1.03 to 1.09 V). The time points on the clock edges cured the stop instead.
+
+**An all-zero window voided the whole-circuit run.** At ff_hot every decision of one tcxo_smoke run was 0, the swing of the residue correction came out zero, and the division by it voided the run with its start residual and trough. Fix: the benches print no corrected density when no dither state has clocks of both decisions.
+
 **The formula now uses the bias cell's resistors, and the DAC falls short of it.** The modulator and whole-circuit benches take Ia and Ib from the last segment of the PTAT and VBE/R resistor strings over their unit counts (4 and 8). The three 256-clock runs at tt (section 3 of doc/long-runs.md) miss by +0.027 at mu 0.25 (a = -8) and by -0.023 at mu 0.5 and 0.75 (a = +8), so the error follows the sign of a. It is an Ia/Ib ratio of the DAC's units about 1.2 % below the resistors' ratio, as the operating points of the DAC mismatch check show (section 9). The density corrected by the integrator's residue agreed with the plain 256-clock count within 0.00003 in all three runs.
 
 ## 9. DAC mismatch check

@@ -39,12 +39,14 @@ The 256-clock modulator runs are listed first.
 
 In the six runs that ended, Ia and Ib were 3.960 nA and 4.015 nA, the density corrected by the integrator's residue agreed with the plain count within 0.00003, and the integrator's outputs stayed within 0.39 to 1.17 V. The runs of f6ea5e6 rejected about one time point in five (66303 to 68434), and those of 9ce5971, with the time points on the clock edges and the default charge tolerance, about 29400 to 30500, with no backup of the logic. The two decks gave the same densities within 0.00001. The error follows the sign of a (a = -8 at mu 0.25, +8 above), as an Ia/Ib ratio error of about 1.2 % does.
 
-The short CI benches were run at their corners while designing. The table lists the runs of the modulator and whole-circuit smoke benches.
+The short CI benches were run at their corners while designing. Their runs in CI are given in the README. The table lists the runs of the modulator and whole-circuit smoke benches.
 
 | Bench | Commit | Corner | Outcome | Figures | CPU |
 |---|---|---|---|---|---|
 | modulator_smoke | 1014805 | ff_hot | ended | rc_error 0.041 | 7.4 min |
 | modulator_smoke | 1014805 | ss_cold | stopped at 381.5 us, a PH1D edge | none | |
+| modulator_smoke | f6ea5e6 with a retry after a stop (not committed) | ss_cold | stopped at 381.5 us, ended on the retry, voided by signoff for the first attempt's error; the integrator sat near the supply | rc_error 0.136 | 7.8 min |
+| modulator_smoke | f6ea5e6 with time points on the clock edges (not committed) | tt, ss_cold | ended without a backup of the logic | rc_error 0.030, 0.012 | 8.8, 8.8 min |
 | modulator_smoke | 9ce5971 (the deck without chgtol, before the commit) | tt, ss_cold, ff_hot | ended without a backup of the logic | rc_error 0.030, 0.012, 0.041 | 5.9, 5.6, 6.0 min |
 | tcxo_smoke | cc2fde9 | tt | stopped at 3.07 ms | start residual 0.38 % | |
 | tcxo_smoke | c90a645 | tt | ended | start residual 4.0 %, rc_error 0.079, amp_ratio 0.989, envelope +0.019 %, A1 79.8 mV, trough 199 mV | 18.3 min |
