@@ -190,7 +190,7 @@ From the dc_step guesses with four trials, the same deck at tt ended its search 
 
 **Operating points failed at the extremes.** With one `op` for each steering state, the nominal run at ss_cold fell back to a transient operating point in one state, where the feedback pair gave almost no current, so the measured feedback was half of 2 Ib and the density error read 0.24. With the states as one sweep, the sweep's first solution still failed gmin and source stepping in one of 20 samples at ss_cold and at ff_hot. Fix: the gate lines ramp linearly between the states of one DC sweep, so each state starts from the solution before it, the bias nodes carry their tt values as nodesets, and `benches/dac_mismatch.sp` prints no figure when the codes miss the target by more than 1/256 or the feedback pair is more than 20 % away from 2 Ib.
 
-**The DAC's Ib unit does not follow the VBE/R resistor (open).** Against the resistor currents that the formula uses, the Ib units of the DAC scatter with a sigma of about 3 %, and at a = +8 the density moves by about 2 for each unit of ratio error. In single samples the current of M13 (0.5/5 um) was 8 % below and 4.5 % above one eighth of M11's, and the IB_N line followed it. The Ia units are also below the PTAT resistor current, by 3.1 % at tt, 1.9 % at ss_cold and 4.6 % at ff_hot, and the Ib units by 1.8 % at tt, which gives a static error of -0.026 at tt without mismatch. Only 0.26 % of the Ia part is Q2's base current (beta of 378 at tt in an operating point of the bias cell). The rest is not traced yet. The gate tunnelling of the unit gates on IA_P and IA_N, which the PTAT collector supplies in place of the diode M2, is the next suspect. The table lists the 20-sample figures of dac_mismatch. The ratio error is the DAC's Ia/Ib unit ratio against the resistors', and the residual is the error left once that ratio term is removed.
+**The DAC's Ib unit does not follow the VBE/R resistor (open).** Against the resistor currents that the formula uses, the Ib units of the DAC scatter with a sigma of about 3 %, and at a = +8 the density moves by about 2 for each unit of ratio error. In single samples the current of M13 (0.5/5 um) was 8 % below and 4.5 % above one eighth of M11's, and the IB_N line followed it. The Ia units are also below the PTAT resistor current, by 3.1 % at tt, 1.9 % at ss_cold and 4.6 % at ff_hot, and the Ib units by 1.8 % at tt, which gives a static error of -0.026 at tt without mismatch. Only 0.26 % of the Ia part is Q2's base current (beta of 378 at tt in an operating point of the bias cell). The rest is gate tunnelling, traced below. The table lists the 20-sample figures of dac_mismatch. The ratio error is the DAC's Ia/Ib unit ratio against the resistors', and the residual is the error left once that ratio term is removed.
 
 | Corner | sigma of dac_error | mean of dac_error | sigma of ratio error | sigma of residual | dac_error without mismatch |
 |---|---|---|---|---|---|
@@ -199,6 +199,17 @@ From the dc_step guesses with four trials, the same deck at tt ended its search 
 | ff_hot | 0.074 | -0.013 | 2.8 % | 0.008 | -0.039 |
 
 The DAC's own groups are within the 0.01 limit. The row needs M11 and M13 of bias_npn sized like the DAC units (about 180 um² for each unit), and the static part needs the unit gate lines driven so that their leakage and Q2's base current do not come out of the defining currents.
+
+**Gate tunnelling takes the static part.** The gate current of every device on a mirror's gate line enters that line, and where the line is a diode the diode carries the defining current less that leakage, so every copy is short by the same fraction. An operating point of the dac_mismatch deck at ae70d0c (no mismatch, the a = +8 code for mu 0.75) summed the gate currents (igs and igd of PSP103) of all devices on each line. The table gives them against the line's defining current. One 16/45 um PMOS at a source-gate voltage of 0.316 V leaks 38.5 pA at tt for 15.5 nA of drain current (0.25 %), and IA_P carries eleven such areas.
+
+| Line | Driven by | Leakage, tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| IA_P | diode M2 | 0.434 nA (2.7 %) | 0.198 nA (1.5 %) | 1.049 nA (5.2 %) |
+| IA_N | diode M6 | 0.077 nA (0.5 %) | 0.017 nA (0.1 %) | 0.382 nA (2.0 %) |
+| IB_P | diode M16 | 0.369 nA (2.3 %) | 0.195 nA (1.2 %) | 0.703 nA (4.7 %) |
+| IB_N | the loop of Q3 and M15 | 0.084 nA | 0.022 nA | 0.287 nA |
+
+The Ia sources then run 2.9 % below the PTAT string at tt (M2 at 15.380 nA against 15.839 nA, with Q2's base current) and the Ia sinks 3.5 %, while the Ib sinks are only 0.5 % short, because Q3's collector supplies the IB_N line's leakage inside its loop. The DAC's unit ratio therefore falls by about 1.3 % at tt and more at ff_hot, where the leakage doubles. Shorter unit devices would cut the leakage by the square of the length at the same current but raise the unit's mismatch, so the cure is to drive IA_P, IA_N and IB_P from their diodes through followers that supply the gate current (open).
 
 ## 10. Power bench
 
