@@ -21,38 +21,61 @@ module tcxo_ctrl_cosim (
     output logic [25:0] dump
 );
 
+    logic [7:0]  timing_logic;
+    logic [25:0] steer_logic, steer_b_logic, dump_logic;
+
     tcxo_ctrl control (
         .clk_xo       (din[25]),
         .rst_n        (din[24]),
         .d_dsm        (din[23]),
         .a_code       (din[22:13]),
         .b_code       (din[12:0]),
-        .ph1          (timing[7]),
-        .ph1d         (timing[6]),
-        .rst_int      (timing[5]),
-        .clk_cmp      (timing[4]),
-        .cl1a_on      (timing[3]),
-        .cl1b_on      (timing[2]),
-        .bit_out      (timing[1]),
-        .window_start (timing[0]),
-        .a_p          (steer[25:20]),
-        .a_n          (steer[19:14]),
-        .b_p          (steer[13:8]),
-        .b_n          (steer[7:2]),
-        .fb_p         (steer[1]),
-        .fb_n         (steer[0]),
-        .a_pb         (steer_b[25:20]),
-        .a_nb         (steer_b[19:14]),
-        .b_pb         (steer_b[13:8]),
-        .b_nb         (steer_b[7:2]),
-        .fb_pb        (steer_b[1]),
-        .fb_nb        (steer_b[0]),
-        .a_d          (dump[25:20]),
-        .b_d          (dump[19:14]),
-        .fb_d         (dump[13]),
-        .a_db         (dump[12:7]),
-        .b_db         (dump[6:1]),
-        .fb_db        (dump[0])
+        .ph1          (timing_logic[7]),
+        .ph1d         (timing_logic[6]),
+        .rst_int      (timing_logic[5]),
+        .clk_cmp      (timing_logic[4]),
+        .cl1a_on      (timing_logic[3]),
+        .cl1b_on      (timing_logic[2]),
+        .bit_out      (timing_logic[1]),
+        .window_start (timing_logic[0]),
+        .a_p          (steer_logic[25:20]),
+        .a_n          (steer_logic[19:14]),
+        .b_p          (steer_logic[13:8]),
+        .b_n          (steer_logic[7:2]),
+        .fb_p         (steer_logic[1]),
+        .fb_n         (steer_logic[0]),
+        .a_pb         (steer_b_logic[25:20]),
+        .a_nb         (steer_b_logic[19:14]),
+        .b_pb         (steer_b_logic[13:8]),
+        .b_nb         (steer_b_logic[7:2]),
+        .fb_pb        (steer_b_logic[1]),
+        .fb_nb        (steer_b_logic[0]),
+        .a_d          (dump_logic[25:20]),
+        .b_d          (dump_logic[19:14]),
+        .fb_d         (dump_logic[13]),
+        .a_db         (dump_logic[12:7]),
+        .b_db         (dump_logic[6:1]),
+        .fb_db        (dump_logic[0])
     );
+
+    // ========================================================================
+    // Outputs held low until the first clock edge
+    // ========================================================================
+
+    // The shim sends only the outputs that changed since its last call, and
+    // it keeps that record across ngspice's reset while the bridges restart
+    // low. An output that is high from the first evaluation, such as every
+    // PMOS switch gate, would then never reach the circuit in a second
+    // transient of the same deck. Holding the outputs low until the first
+    // clock edge makes every transient send them all afresh.
+    logic started = 1'b0;
+
+    always_ff @(posedge din[25])
+        started <= 1'b1;
+
+    assign timing  = started ? timing_logic  : '0;
+    assign steer   = started ? steer_logic   : '0;
+    assign steer_b = started ? steer_b_logic : '0;
+    assign dump    = started ? dump_logic    : '0;
 
 endmodule

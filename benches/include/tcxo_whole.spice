@@ -126,18 +126,6 @@ if start_supply > 1.26
   set start_x2      = 0.1829
   set start_vrep    = 0.1857
 end
-
-* Two XO periods under reset clock the logic model into its reset state
-* before the search. Unclocked, it leaves the integrator in another reset
-* state (its output near 0.6 V against 1.18 V), which raises the bias
-* currents by 1 % and the first trial's growth by 2e-5 per period.
-let prime_stop = 2/32768
-let prime_step = prime_stop/200
-set prime_stop_s = "$&prime_stop"
-set prime_step_s = "$&prime_step"
-save x1
-tran $prime_step_s $prime_stop_s 0 $prime_step_s
-destroy all
 .endc
 
 .include $ROOT/benches/include/xo_start.spice
