@@ -107,17 +107,17 @@ set start_vrep_node = xcore.vrep
 set start_periods   = 32
 
 let start_supply = @vdd[dc]
-set start_current = 147.7n
-set start_vfilt   = 0.2636
-set start_x1      = 0.2834
-set start_x2      = 0.2828
-set start_vrep    = 0.2932
+set start_current = 150.6n
+set start_vfilt   = 0.2648
+set start_x1      = 0.2783
+set start_x2      = 0.2874
+set start_vrep    = 0.2887
 if start_supply < 1.14
-  set start_current = 193.2n
-  set start_vfilt   = 0.3816
-  set start_x1      = 0.3612
-  set start_x2      = 0.3629
-  set start_vrep    = 0.3716
+  set start_current = 195.8n
+  set start_vfilt   = 0.3823
+  set start_x1      = 0.3551
+  set start_x2      = 0.3741
+  set start_vrep    = 0.3663
 end
 if start_supply > 1.26
   set start_current = 222.1n
