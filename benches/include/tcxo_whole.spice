@@ -95,8 +95,7 @@ vb0  b0  0 0
 * ============================================================================
 
 * First guesses are the whole circuit's own state at a motional current
-* peak at each corner, which the supply tells apart. They are not the
-* dc_step states (2.2 % less start current at tt).
+* peak at each corner, which the supply tells apart.
 .control
 let trials = trials_cs
 set start_trials    = "$&trials"
@@ -120,11 +119,11 @@ if start_supply < 1.14
   set start_vrep    = 0.3663
 end
 if start_supply > 1.26
-  set start_current = 222.1n
-  set start_vfilt   = 0.1892
-  set start_x1      = 0.1694
-  set start_x2      = 0.1829
-  set start_vrep    = 0.1857
+  set start_current = 223.5n
+  set start_vfilt   = 0.1899
+  set start_x1      = 0.1691
+  set start_x2      = 0.1831
+  set start_vrep    = 0.1855
 end
 .endc
 
