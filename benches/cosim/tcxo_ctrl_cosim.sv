@@ -59,15 +59,14 @@ module tcxo_ctrl_cosim (
     );
 
     // ========================================================================
-    // Outputs held low until the first clock edge
+    // Outputs at the start of a transient
     // ========================================================================
 
-    // The shim sends only the outputs that changed since its last call, and
-    // it keeps that record across ngspice's reset while the bridges restart
-    // low. An output that is high from the first evaluation, such as every
-    // PMOS switch gate, would then never reach the circuit in a second
-    // transient of the same deck. Holding the outputs low until the first
-    // clock edge makes every transient send them all afresh.
+    // Outputs stay low until the first clock edge, so that every transient
+    // of a deck sends them all. The shim sends only changed outputs and keeps
+    // its record across ngspice's reset while the bridges restart low, so a
+    // line that is high from the start (every PMOS switch gate) would stay at
+    // 0 V after the first transient.
     logic started = 1'b0;
 
     always_ff @(posedge din[25])
