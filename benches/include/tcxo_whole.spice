@@ -95,8 +95,7 @@ vb0  b0  0 0
 * ============================================================================
 
 * First guesses are the whole circuit's own state at a motional current
-* peak at each corner, which the supply tells apart. They are not the
-* dc_step states (2.2 % less start current at tt).
+* peak at each corner, which the supply tells apart.
 .control
 let trials = trials_cs
 set start_trials    = "$&trials"
@@ -107,37 +106,25 @@ set start_vrep_node = xcore.vrep
 set start_periods   = 32
 
 let start_supply = @vdd[dc]
-set start_current = 147.7n
-set start_vfilt   = 0.2636
-set start_x1      = 0.2834
-set start_x2      = 0.2828
-set start_vrep    = 0.2932
+set start_current = 150.6n
+set start_vfilt   = 0.2648
+set start_x1      = 0.2783
+set start_x2      = 0.2874
+set start_vrep    = 0.2887
 if start_supply < 1.14
-  set start_current = 193.2n
-  set start_vfilt   = 0.3816
-  set start_x1      = 0.3612
-  set start_x2      = 0.3629
-  set start_vrep    = 0.3716
+  set start_current = 195.8n
+  set start_vfilt   = 0.3823
+  set start_x1      = 0.3551
+  set start_x2      = 0.3741
+  set start_vrep    = 0.3663
 end
 if start_supply > 1.26
-  set start_current = 222.1n
-  set start_vfilt   = 0.1892
-  set start_x1      = 0.1694
-  set start_x2      = 0.1829
-  set start_vrep    = 0.1857
+  set start_current = 223.5n
+  set start_vfilt   = 0.1899
+  set start_x1      = 0.1691
+  set start_x2      = 0.1831
+  set start_vrep    = 0.1855
 end
-
-* Two XO periods under reset clock the logic model into its reset state
-* before the search. Unclocked, it leaves the integrator in another reset
-* state (its output near 0.6 V against 1.18 V), which raises the bias
-* currents by 1 % and the first trial's growth by 2e-5 per period.
-let prime_stop = 2/32768
-let prime_step = prime_stop/200
-set prime_stop_s = "$&prime_stop"
-set prime_step_s = "$&prime_step"
-save x1
-tran $prime_step_s $prime_stop_s 0 $prime_step_s
-destroy all
 .endc
 
 .include $ROOT/benches/include/xo_start.spice
