@@ -136,4 +136,4 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 
 The long transients stopped at free-running edges of a few fF, where the kit's PSP103 has no Newton limiting, and at the logic's clock edges, where ngspice backed up a step behind the time that the co-simulated logic had already reached. The slicer, the comparator, the integrator's switch logic and the C_L1 drivers now carry their wire loads and capacitors, the modulator bench puts time points on every clock edge, and the whole-circuit benches hand the slicer's edge to the logic 2 ns late. dc_step ends at every corner and the modulator runs 256 clocks to their end. The power bench, whose logic is transistors clocked by the slicer, still stops within a few XO periods (design notes, section 10).
 
-The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 % (dac_mismatch without mismatch at tt, design run of 4fe6f26). Gate tunnelling on the diode-driven gate lines of the mirrors takes that current (design notes, section 9), and the DAC mismatch check in CI shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the integrator sits at the supply, so tcxo_smoke's density is noise, and its start search finds the steady amplitude with C_L1 off. dc_step still misses 10 mV at every corner, and the drain clips at ff_hot. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.
+The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 % (dac_mismatch without mismatch at tt, design run of 4fe6f26). Gate tunnelling on the diode-driven gate lines of the mirrors takes that current (design notes, section 9), and the DAC mismatch check in CI shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the start search finds the steady amplitude with C_L1 off, so the envelope falls once C_L1 switches. dc_step still misses 10 mV at every corner, and the drain clips at ff_hot. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

@@ -134,7 +134,7 @@ Every one of these runs ended. The 5 fF on O1, which slows the pair's output at 
 
 **A Newton search on the current and the filter together was dropped.** Each trial measured the growth and the filter's drift per period, and a Jacobian from two offset trials (10 % in current and 5 mV in filter), updated by Broyden's rule, gave a Newton step on both. From the tt guesses it reached ff_hot within 0.073 % in seven trials, but at tt it ended 1.5 % off and at ss_cold it ran away. Even at the steady state the filter drifts by up to about 1e-5 V per period, which the step read as a current error. At ss_cold the growth hardly depends on the current at a fixed filter voltage (about -2.3e-4 per period from 130 to 440 nA at 0.39 to 0.42 V), so the Jacobian was nearly singular there. At a fixed crystal current the filter settles within about 20 periods at tt (its drift changed by 0.048 per period for each volt of offset), so carrying it from trial to trial is enough once the first guess is near.
 
-**The whole circuit starts from its own states.** The whole circuit does not settle where dc_step does (2.2 % less start current at tt), so tcxo_whole.spice picks its first guesses by the supply from searches of its own. Start-only copies of the tcxo_smoke deck ran twelve 32-period trials at each corner from the dc_step guesses, at about 4 s of CPU per XO period (2 min per trial, 23 to 25 min per search). The tt search swung by about 3 % for its first four trials and settled after seven. The table gives the end states at the last current peak, as the bench holds them.
+**The whole circuit starts from its own states.** The whole circuit does not settle where dc_step does (2.2 % less start current at tt), so tcxo_whole.spice picks its first guesses by the supply from searches of its own. Start-only copies of the tcxo_smoke deck ran twelve 32-period trials at each corner from the dc_step guesses, at about 4 s of CPU per XO period (2 min per trial, 23 to 25 min per search). The tt search swung by about 3 % for its first four trials and settled after seven. The table gives the end states at the last current peak. These searches ran with the fault of the logic's gate lines described below, and the states were found again once it was cured.
 
 | Corner | Start current | Filter | X1 | X2 | VREP | Residual of the last trial |
 |---|---|---|---|---|---|---|
@@ -144,7 +144,7 @@ Every one of these runs ended. The 5 fF on O1, which slows the pair's output at 
 
 Once a search has settled, its residual scatters from trial to trial between 0.005 and 0.17 % with the growth fit, and more trials do not lower it. From the new guesses the residual was 0.13, 0.054 and 0.035 % (tt, ss_cold, ff_hot) after two trials and 0.059, 0.094 and 0.17 % after four, so tcxo_smoke runs two trials, which saves about 4 CPU-minutes.
 
-**The first trial of a run started from another state.** From the exact end state of the tt search, a new run's first trial grew by 2.1e-5 per period (4 % residual), where the trial that had ended in that state grew by 1e-8. In that first trial the integrator, held in reset, drifted at its output from 1.17 V to 0.60 V and the bias cell's PTAT voltage was 1.1 % higher, while in the second trial the output stayed at 1.18 V. ngspice keeps the d_cosim logic model across reset, and the model starts unclocked. Fix: the deck runs two XO periods under reset before the search (about 10 s of CPU), after which the first trial from the same state grew by 1.3e-6 per period. The end states above come from later trials and are not affected.
+**The first trial of a run started from another state.** From the exact end state of the tt search, a new run's first trial grew by 2.1e-5 per period (4 % residual), where the trial that had ended in that state grew by 1e-8. In that first trial the integrator, held in reset, drifted at its output from 1.17 V to 0.60 V and the bias cell's PTAT voltage was 1.1 % higher, while in the second trial the output stayed at 1.18 V. The deck then ran two XO periods under reset before the search (about 10 s of CPU), after which the first trial from the same state grew by 1.3e-6 per period. That prime run only carried the fault below into the first trial, and it is gone.
 
 The tcxo_smoke runs below were made with `signoff sim signoff/elmtick.toml tcxo_smoke` at each corner with these guesses and two trials. Each ran to its end, and the CPU is that of the whole deck.
 
@@ -156,9 +156,25 @@ The tcxo_smoke runs below were made with `signoff sim signoff/elmtick.toml tcxo_
 
 From the dc_step guesses with four trials, the same deck at tt ended its search 2.0 % off and took 18.1 min of CPU, with an envelope change of -0.56 % and the same swing of 0.03 mV.
 
-**The modulator does not integrate in the whole circuit (open).** At every corner the integrator's state at the comparator clock stays within 0.2 mV of zero, and the feedback swing that the bench finds is 0.03 to 0.06 mV against about 190 mV, so the residue-corrected density carries no information. At ff_hot every decision is 0, the swing cannot be found, and the run's figures are voided by the division error. Its drain trough of 30.6 mV is far below the 100 mV that the row asks.
+**The logic's steady gate lines never reached the DAC after the first transient.** The table above shows the fault: the integrator's state stayed within 0.2 mV of zero with both outputs near 1.18 V, and the feedback swing was 0.03 to 0.06 mV against about 380 mV. ngspice's Verilator shim sends d_cosim only the outputs that changed since its previous call. It keeps that record in a static table of the loaded library, which survives `reset`, while each transient starts a new logic model and the bridges restart at 0 V. An output that is high at the model's first evaluation and was high when the previous transient ended is therefore never sent. The whole-circuit decks run the start search and the main run as separate transients, so in the main run every PMOS switch gate and every NMOS dump gate stayed at 0 V until its unit was first steered, and units that the code never steers stayed there for the whole run. Their sources fed both integrator inputs and the DAC's DUMP at VCM (77 nA in reset at tt), which held VCM and both outputs near 1.18 V. A 12-period copy of the tcxo_smoke deck at tt showed this after one earlier transient of two periods, and without that transient VCM fell from 1.20 V at 1.1 mV/us, as in the modulator smoke bench. The same cause explains the 1.18 V reset state of the second trial above and the modulator retry near the supply (section 8). Fix: the d_cosim wrapper holds every output low until the logic's first clock edge, which comes under reset, and the prime run is dropped. The modulator smoke bench gave rc_error -0.0298 at tt with the wrapper (design run of 685c2fc) against -0.0299 before (ae70d0c).
 
-**The envelope falls at tt and ss_cold (open).** The search runs with the logic in reset and C_L1 off. At ff_hot, where every decision is 0 and C_L1 stays off, the printed envelope held within 0.002 %. At tt and ss_cold, where the decisions switch C_L1, it fell by 0.44 and 0.50 % over the second half, beyond the -0.3 % limit, although the start was within 0.13 % of the steady amplitude in reset. The running circuit therefore settles to another amplitude than the reset state that the search finds.
+**The start states were found again.** From the earlier states the tt search landed 2.2 % off (tcxo_smoke, 685c2fc). Start-only copies of the deck ran eight 32-period trials at each corner with the proportional gain halved to 1000, because the gain of 2000 overshot at tt (152.4, 156.3 and 151.9 nA). The table gives the end states at the last current peak. They lie within 0.4 % of the dc_step start currents.
+
+| Corner | Start current | Filter | X1 | X2 | VREP | Residual of the last trial |
+|---|---|---|---|---|---|---|
+| tt | 150.6 nA | 0.2648 V | 0.2783 V | 0.2874 V | 0.2887 V | 0.020 % |
+| ss_cold | 195.8 nA | 0.3823 V | 0.3551 V | 0.3741 V | 0.3663 V | 0.058 % |
+| ff_hot | 223.5 nA | 0.1899 V | 0.1691 V | 0.1831 V | 0.1855 V | 0.038 % |
+
+With these states the tcxo_smoke runs below started within 0.14, 0.022 and 0.023 %. The integrator's state spans -0.10 to 0.37 V with a feedback swing of 382, 349 and 389 mV, as in the modulator smoke bench, and rc_error follows the DAC's ratio error (section 9). At ff_hot it is 0.015 worse than in the modulator smoke bench (-0.041), which is not traced.
+
+| Corner | Commit | start_residual | CPU | rc_error | swing_mv | envelope_change_pct | amp_ratio | a1_mv | trough_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 081a483 | 0.14 % | 13.6 min | -0.0293 | 382.5 | -0.73 % | 0.985 | 85.2 | 184.5 |
+| ss_cold | 94b8134 | 0.022 % | 15.2 min | -0.0097 | 349 | -0.53 % | 0.988 | 102.3 | 245.3 |
+| ff_hot | 94b8134 | 0.023 % | 15.4 min | -0.056 | 389 | -0.57 % | 0.988 | 134.7 | 30.7 |
+
+**The envelope falls while C_L1 switches (open).** The search runs with the logic in reset and C_L1 off. tcxo_smoke at tt (081a483) lost 0.73 % over the second half, against the -0.3 % of its row. Copies of the same deck lost 0.057 % with the reset held through the main run and 0.059 % with the modulator running and C_L1 held off. The running circuit therefore settles to another amplitude than the reset state that the search finds, and the start must be found with C_L1 switching.
 
 ## 8. Modulator bench
 
@@ -180,7 +196,7 @@ From the dc_step guesses with four trials, the same deck at tt ended its search 
 
 **The co-simulated logic cannot be backed up.** Every later stop came right after the message 'XSPICE time is behind vtime', which d_cosim prints when ngspice backs up a time step behind the time that the Verilated logic has already reached. The XO clock of the modulator bench is a digital source, which puts no time point on its edges, so ngspice stepped past an edge by up to 2.5 us, the logic ran to the edge and changed its outputs there, and the step was backed up with the logic left ahead. A 1e-16 C charge tolerance made such stops rarer (one stop at 28.05 ms in three runs) but not rare enough, and delayed copies of the clocks on dummy nets moved the first stop to 15.3 us. Fix: a dummy pulse source puts time points on every clock edge (at 0 and 1 ns, the clock's delay). The modulator smoke bench then ran at tt, ss_cold and ff_hot without one backup and without the tighter charge tolerance, with the same densities to 0.0001 (design runs of 9ce5971, 338 to 361 s of CPU each). In the whole-circuit benches the clock is the slicer's edge, found by a bridge inside a step, so the logic sees it 2 ns later, which stands for its clock buffer. This left 5 short backups of about 1 ns in the first 2 ms of tcxo_short, against 52 before, none of them fatal so far.
 
-**A retry inside the deck was dropped.** Running a stopped transient again with a 2 % shorter maximum step, after a `reset` that gives the logic a fresh co-simulation, ended the modulator smoke bench at ss_cold on its second attempt. But signoff voids a run on any ngspice error, the first attempt's included, and the second attempt's integrator sat with both outputs near the supply (1.03 to 1.09 V). The time points on the clock edges cured the stop instead.
+**A retry inside the deck was dropped.** Running a stopped transient again with a 2 % shorter maximum step, after a `reset` that gives the logic a fresh co-simulation, ended the modulator smoke bench at ss_cold on its second attempt. But signoff voids a run on any ngspice error, the first attempt's included, and the second attempt's integrator sat with both outputs near the supply (1.03 to 1.09 V), because the logic's steady gate lines were not sent again after the reset (section 7). The time points on the clock edges cured the stop instead.
 
 **An all-zero window voided the whole-circuit run.** At ff_hot every decision of one tcxo_smoke run was 0, the swing of the residue correction came out zero, and the division by it voided the run with its start residual and trough. Fix: the benches print no corrected density when no dither state has clocks of both decisions.
 

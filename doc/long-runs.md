@@ -50,8 +50,16 @@ The short CI benches were run at their corners while designing. Their runs in CI
 | modulator_smoke | 9ce5971 (the deck without chgtol, before the commit) | tt, ss_cold, ff_hot | ended without a backup of the logic | rc_error 0.030, 0.012, 0.041 | 5.9, 5.6, 6.0 min |
 | tcxo_smoke | cc2fde9 | tt | stopped at 3.07 ms | start residual 0.38 % | |
 | tcxo_smoke | c90a645 | tt | ended | start residual 4.0 %, rc_error 0.079, amp_ratio 0.989, envelope +0.019 %, A1 79.8 mV, trough 199 mV | 18.3 min |
-| tcxo_smoke | 18a0fa1 | tt, ss_cold, ff_hot | ended | start residual 0.13, 0.054, 0.035 %, envelope -0.44, -0.50, +0.002 %, trough 193, 246, 31 mV, rc_error 0.40, 0.16 and none at ff_hot | 13.7, 14.4, 15.0 min |
-| tcxo_smoke | aeb9735 | tt | ended | start residual 0.13 %, rc_error 0.54, amp_ratio 0.998, envelope -0.011 %, A1 84.0 mV, trough 193 mV | 15.0 min |
+| tcxo_smoke | 18a0fa1 | tt, ss_cold, ff_hot | ended, the integrator held at the supply | start residual 0.13, 0.054, 0.035 %, envelope -0.44, -0.50, +0.002 %, trough 193, 246, 31 mV, rc_error 0.40, 0.16 and none at ff_hot | 13.7, 14.4, 15.0 min |
+| tcxo_smoke | aeb9735 | tt | ended, the integrator held at the supply | start residual 0.13 %, rc_error 0.54, amp_ratio 0.998, envelope -0.011 %, A1 84.0 mV, trough 193 mV | 15.0 min |
+| modulator_smoke | ae70d0c | tt | ended | rc_error -0.030, swing 382.5 mV | 6.8 min |
+| tcxo_smoke | 685c2fc | tt | ended, the logic's gate lines sent afresh, old start states | start residual 2.2 %, rc_error -0.029, amp_ratio 0.984, envelope -0.76 %, A1 87.9 mV, trough 187 mV | 15.6 min |
+| modulator_smoke | 685c2fc | tt | ended | rc_error -0.030 | 6.3 min |
+| tcxo_smoke | 081a483 | tt | ended | start residual 0.14 %, rc_error -0.029, amp_ratio 0.985, envelope -0.73 %, A1 85.2 mV, trough 185 mV | 13.6 min |
+| tcxo_smoke | copies of 081a483's deck, the reset held through the main run and C_L1 held off with the modulator running | tt | ended | envelope -0.057 % and -0.059 %, amp_ratio 0.998 and 0.998 | 13.4, 13.5 min |
+| tcxo_smoke | 94b8134 | ss_cold | ended | start residual 0.022 %, rc_error -0.0097, amp_ratio 0.988, envelope -0.53 %, A1 102.3 mV, trough 245 mV | 15.2 min |
+| tcxo_smoke | 94b8134 | ff_hot | ended | start residual 0.023 %, rc_error -0.056, amp_ratio 0.988, envelope -0.57 %, A1 134.7 mV, trough 31 mV | 15.4 min |
+| modulator_smoke | 94b8134 | ss_cold, ff_hot | ended | rc_error -0.012, -0.041 | 4.9, 5.1 min |
 
 The whole-circuit runs are listed last.
 
