@@ -5,7 +5,8 @@
 * the analog blocks through a bridge with the edge of an sg13g2_buf_1 into
 * about 35 fF, the mean of its Liberty rise and fall transitions. CLK is a
 * digital node: benches bring it from the slicer through an adc_bridge, or
-* from a digital clock.
+* from a digital clock. The logic cannot be backed up, so a bench must put
+* an analog time point on each of its clock edges.
 
 .subckt ctrl_cosim VDD VSS CLK RST_N D_DSM A9 A8 A7 A6 A5 A4 A3 A2 A1 A0 B12
 + B11 B10 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 PH1 PH1D RST CLK_CMP CL1A_ON CL1B_ON

@@ -46,15 +46,22 @@ xctrl vdd 0 clk_d rst_n d_dsm a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b12 b11 b10 b9 b8
 + a_d2 a_d1 a_d0 b_d5 b_d4 b_d3 b_d2 b_d1 b_d0 fb_d a_db5 a_db4 a_db3 a_db2
 + a_db1 a_db0 b_db5 b_db4 b_db3 b_db2 b_db1 b_db0 fb_db ctrl_cosim
 
-* The slicer drives a standard-cell clock input. The logic sees the edge
-* 2 ns later, which stands for its clock buffer and puts the edge ahead of
-* the analog time, so a step is never backed up across an edge that the
-* co-simulated logic has already taken.
-aclk [clk_xo] [clk_s] clock_in
+* The slicer drives a standard-cell clock input, and the logic sees the edge
+* 2 ns later through its clock buffer.
+aclk      [clk_xo] [clk_s] clock_in
 .model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 aclk_tree clk_s clk_d clock_tree
 .model clock_tree d_buffer rise_delay=2n fall_delay=2n
 xload_clk load_clk clk_xo vdd 0 sg13g2_buf_1
+
+* A dummy bridge puts a time point on every edge that the logic takes,
+* because the co-simulated logic cannot be backed up. Without it d_cosim cuts
+* the step that holds an edge back to just after it, and a retry that fails
+* there lands behind the logic. Its 1 ns ramp ends where the logic's outputs
+* start.
+aclk_mark [clk_d] [clk_mark] clock_mark
+.model clock_mark dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+rclk_mark clk_mark 0 1meg
 
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 20n} {vdd})
 rrst rst_src rst_n 1k
