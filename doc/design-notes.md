@@ -12,6 +12,17 @@ Each failure met while designing is kept here with its cause and fix. The figure
 
 **The logic's time runs ahead in long runs (open).** In a 100 ms modulator run the d_cosim instance reported 39 times that its time (in steps of about 2^-20 s) was up to 1 us ahead of the simulator's, once with an output scheduled at a negative delay. The steering window is ratio-metric, so the density should not move, but the edges of the logic's outputs can be late by up to 1 us.
 
+**The logic was still backed up in the whole circuit.** The slicer's edge is found by the adc_bridge at the first time point past the crossing, and the logic takes it 3 ns later (the adc_bridge's 1 ns and the clock buffer's 2 ns). No time point lies there, so the edge falls inside a step. d_cosim runs the logic when a step is accepted and cuts the step back to 0.33 ns past the edge when its outputs change. That retry starts inside the slicer's own edge, and when the step control cuts it again to a point before the edge, the logic is left ahead by up to 3 ns and d_cosim prints 'XSPICE time is behind vtime'. A 20 ns clock delay made this three times as frequent. Fix: a dummy dac_bridge on the logic's clock sets a breakpoint on every edge that the logic takes. Every logic output then crossed mid-supply 4.08 to 4.12 ns after the slicer's edge was found (71 XO periods, copy of ae70d0c's deck with the bridge). The table lists 231-period copies of the tcxo_short deck at tt with one start trial and 12 modulator clocks. With and without the bridge, cd0cbca's deck gave the same 12 decisions, with densities within 0.00002. The CPU figures vary by about 10 % with the machine's load.
+
+| Deck | Change | Backups | Rejected time points per 100 XO periods | Outcome | CPU per XO period |
+|---|---|---|---|---|---|
+| ae70d0c | none | 16 | 4675 | ended | 4.0 s |
+| ae70d0c | clock delay 20 ns | 52 | 4679 | ended | 3.9 s |
+| ae70d0c | bridge | 0 | 4679 | ended | 3.9 s |
+| cd0cbca | bridge removed | 16 | 4632 | ended | 3.8 s |
+| cd0cbca | as committed | 0 | 4614 | ended | 3.4 s |
+| cd0cbca | bridge, clock delay 20 ns | 0 | 4456 | ended | 3.4 s |
+
 ## 2. Benches
 
 **ngspice keeps no vector for a `.meas` card.** Figures that the control section combines are measured there with `meas`, after the transient.
@@ -175,6 +186,8 @@ With these states the tcxo_smoke runs below started within 0.14, 0.022 and 0.023
 | ff_hot | 94b8134 | 0.023 % | 15.4 min | -0.056 | 389 | -0.57 % | 0.988 | 134.7 | 30.7 |
 
 **The envelope falls while C_L1 switches (open).** The search runs with the logic in reset and C_L1 off. tcxo_smoke at tt (081a483) lost 0.73 % over the second half, against the -0.3 % of its row. Copies of the same deck lost 0.057 % with the reset held through the main run and 0.059 % with the modulator running and C_L1 held off. The running circuit therefore settles to another amplitude than the reset state that the search finds, and the start must be found with C_L1 switching.
+
+**tcxo_short stops in the comparator's latch (open).** tcxo_short at tt (design run of cd0cbca) stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after the comparator clock rose. A copy of the deck that saved more nodes stopped at the same time. There DIN had fallen to 0.59 V against 1.22 V on DIP, LP and LN were still near 0 V, so the latch had only begun to regenerate, and the step had grown to 19.4 ns. TAIL2 dipped to -0.46 V right after the clock edge. The stop of 9ce5971 at 11.37 ms falls at the same phase of the modulator clock. The latch nodes LP and LN and the tail TAIL2 need their loads checked against this edge.
 
 ## 8. Modulator bench
 

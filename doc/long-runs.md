@@ -60,6 +60,10 @@ The short CI benches were run at their corners while designing. Their runs in CI
 | tcxo_smoke | 94b8134 | ss_cold | ended | start residual 0.022 %, rc_error -0.0097, amp_ratio 0.988, envelope -0.53 %, A1 102.3 mV, trough 245 mV | 15.2 min |
 | tcxo_smoke | 94b8134 | ff_hot | ended | start residual 0.023 %, rc_error -0.056, amp_ratio 0.988, envelope -0.57 %, A1 134.7 mV, trough 31 mV | 15.4 min |
 | modulator_smoke | 94b8134 | ss_cold, ff_hot | ended | rc_error -0.012, -0.041 | 4.9, 5.1 min |
+| tcxo_smoke | cd0cbca (the logic's clock edges marked, old start states) | tt | ended without a backup of the logic | start residual 2.15 %, rc_error -0.029, envelope -0.76 %, amp_ratio 0.985, A1 87.9 mV, trough 186.5 mV | 12.7 min |
+| tcxo_smoke | cd0cbca | ss_cold | ended without a backup of the logic | start residual 1.09 %, rc_error -0.0097, envelope -0.55 %, amp_ratio 0.988, A1 103.9 mV, trough 241.8 mV | 12.2 min |
+| tcxo_smoke | cd0cbca | ff_hot | ended without a backup of the logic | start residual 0.13 %, rc_error -0.056, envelope -0.57 %, amp_ratio 0.988, A1 134.7 mV, trough 30.7 mV | 14.7 min |
+| tcxo_short, six 231-period copies with one start trial | ae70d0c, cd0cbca | tt | all ended | backups and rejected points in the design notes, section 1 | 15 to 18 min each |
 
 The whole-circuit runs are listed last.
 
@@ -67,6 +71,7 @@ The whole-circuit runs are listed last.
 |---|---|---|---|
 | tcxo_short | f6ea5e6 | ended by hand in its main transient at about 30 min, to restart with the logic's clock delay | 30 min |
 | tcxo_short | 9ce5971 | stopped at 11.37 ms, 372 of its 2087 XO periods, with 'timestep too small' right after the logic was backed up by 0.7 ns; the start search still used the tt guesses of dc_step | about 30 min |
+| tcxo_short | cd0cbca | stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after a comparator clock edge; 216156 accepted and 53417 rejected time points | 74 min |
 | power | 59e712d, d6b565d | stopped in the start search (30.4 us) and in the main transient (183.1 us); design notes, section 10 | 12.5 min, about 37 min |
 
 
