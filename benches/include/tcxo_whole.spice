@@ -15,6 +15,8 @@
 .param x2_ic   = 0.279
 .param vrep_ic = 0.294
 .param trel    = 1
+.param a_word  = 0
+.param b_word  = 0
 
 * ============================================================================
 * Whole IP
@@ -59,30 +61,30 @@ xload_clk load_clk clk_xo vdd 0 sg13g2_buf_1
 vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 20n} {vdd})
 rrst rst_src rst_n 1k
 
-* codes, set by the control section
-va9  a9  0 0
-va8  a8  0 0
-va7  a7  0 0
-va6  a6  0 0
-va5  a5  0 0
-va4  a4  0 0
-va3  a3  0 0
-va2  a2  0 0
-va1  a1  0 0
-va0  a0  0 0
-vb12 b12 0 0
-vb11 b11 0 0
-vb10 b10 0 0
-vb9  b9  0 0
-vb8  b8  0 0
-vb7  b7  0 0
-vb6  b6  0 0
-vb5  b5  0 0
-vb4  b4  0 0
-vb3  b3  0 0
-vb2  b2  0 0
-vb1  b1  0 0
-vb0  b0  0 0
+* codes, set by the control section before the start search
+va9  a9  0 {vdd*(floor(a_word/512) - 2*floor(a_word/1024))}
+va8  a8  0 {vdd*(floor(a_word/256) - 2*floor(a_word/512))}
+va7  a7  0 {vdd*(floor(a_word/128) - 2*floor(a_word/256))}
+va6  a6  0 {vdd*(floor(a_word/64) - 2*floor(a_word/128))}
+va5  a5  0 {vdd*(floor(a_word/32) - 2*floor(a_word/64))}
+va4  a4  0 {vdd*(floor(a_word/16) - 2*floor(a_word/32))}
+va3  a3  0 {vdd*(floor(a_word/8) - 2*floor(a_word/16))}
+va2  a2  0 {vdd*(floor(a_word/4) - 2*floor(a_word/8))}
+va1  a1  0 {vdd*(floor(a_word/2) - 2*floor(a_word/4))}
+va0  a0  0 {vdd*(floor(a_word/1) - 2*floor(a_word/2))}
+vb12 b12 0 {vdd*(floor(b_word/4096) - 2*floor(b_word/8192))}
+vb11 b11 0 {vdd*(floor(b_word/2048) - 2*floor(b_word/4096))}
+vb10 b10 0 {vdd*(floor(b_word/1024) - 2*floor(b_word/2048))}
+vb9  b9  0 {vdd*(floor(b_word/512) - 2*floor(b_word/1024))}
+vb8  b8  0 {vdd*(floor(b_word/256) - 2*floor(b_word/512))}
+vb7  b7  0 {vdd*(floor(b_word/128) - 2*floor(b_word/256))}
+vb6  b6  0 {vdd*(floor(b_word/64) - 2*floor(b_word/128))}
+vb5  b5  0 {vdd*(floor(b_word/32) - 2*floor(b_word/64))}
+vb4  b4  0 {vdd*(floor(b_word/16) - 2*floor(b_word/32))}
+vb3  b3  0 {vdd*(floor(b_word/8) - 2*floor(b_word/16))}
+vb2  b2  0 {vdd*(floor(b_word/4) - 2*floor(b_word/8))}
+vb1  b1  0 {vdd*(floor(b_word/2) - 2*floor(b_word/4))}
+vb0  b0  0 {vdd*(floor(b_word/1) - 2*floor(b_word/2))}
 
 .csparam clocks_cs = {clocks}
 .csparam trials_cs = {start_trials}
@@ -91,59 +93,15 @@ vb0  b0  0 0
 .ic v(x1) = {x1_ic} v(x2) = {x2_ic} v(xcore.vrep) = {vrep_ic}
 
 * ============================================================================
-* Start state
+* Codes for mu 0.75 from the operating point
 * ============================================================================
 
-* First guesses are the whole circuit's own state at a motional current
-* peak at each corner, which the supply tells apart.
+* The codes are set ahead of the start search, because its trials run the
+* modulator as the main transient does.
 .control
-let trials = trials_cs
-set start_trials    = "$&trials"
-set vfilt_node      = xcore.xalc.vfilt
-set start_x1_node   = x1
-set start_x2_node   = x2
-set start_vrep_node = xcore.vrep
-set start_periods   = 32
-
-let start_supply = @vdd[dc]
-set start_current = 150.6n
-set start_vfilt   = 0.2648
-set start_x1      = 0.2783
-set start_x2      = 0.2874
-set start_vrep    = 0.2887
-if start_supply < 1.14
-  set start_current = 195.8n
-  set start_vfilt   = 0.3823
-  set start_x1      = 0.3551
-  set start_x2      = 0.3741
-  set start_vrep    = 0.3663
-end
-if start_supply > 1.26
-  set start_current = 223.5n
-  set start_vfilt   = 0.1899
-  set start_x1      = 0.1691
-  set start_x2      = 0.1831
-  set start_vrep    = 0.1855
-end
-.endc
-
-.include $ROOT/benches/include/xo_start.spice
-
-.control
-
-* ============================================================================
-* Codes for mu 0.75 from this operating point
-* ============================================================================
-
-alterparam istart  = $start_current
-alterparam vfilt0  = $start_vfilt
-alterparam x1_ic   = $start_x1
-alterparam x2_ic   = $start_x2
-alterparam vrep_ic = $start_vrep
-alterparam trel    = 1.5259e-4
+alterparam trel = 1.5259e-4
 reset
 op
-let vsupply = v(vdd)
 let windows = clocks_cs
 set clocks_s = "$&windows"
 
@@ -166,19 +124,174 @@ let b_word = b_steps
 if b_value < 0
   let b_word = b_word + 4096
 end
-let k = 0
-dowhile k < 10
-  let level = vsupply*(floor(128/2^k) - 2*floor(128/2^(k+1)))
-  alter va$&k dc = $&level
-  let k = k + 1
-end
-let k = 0
-dowhile k < 13
-  let level = vsupply*(floor(b_word/2^k) - 2*floor(b_word/2^(k+1)))
-  alter vb$&k dc = $&level
-  let k = k + 1
-end
+set b_word_s  = "$&b_word"
 set b_applied = "$&b_code"
+alterparam a_word = 128
+alterparam b_word = $b_word_s
+.endc
+
+* ============================================================================
+* Start state
+* ============================================================================
+
+* First guesses are the running circuit's own state at a motional current
+* peak at each corner, which the supply tells apart.
+.control
+let trials = trials_cs
+set start_trials  = "$&trials"
+set start_periods = 108
+set start_gain    = 2500
+
+let start_supply = @vdd[dc]
+let start_level  = start_supply/2
+set start_level_s = "$&start_level"
+set start_current = 108.392n
+set start_vfilt   = 0.258637
+set start_x1      = 0.322345
+set start_x2      = 0.319232
+set start_vrep    = 0.339123
+if start_supply < 1.14
+  set start_current = 125.10n
+  set start_vfilt   = 0.377259
+  set start_x1      = 0.407916
+  set start_x2      = 0.404972
+  set start_vrep    = 0.425311
+end
+if start_supply > 1.26
+  set start_current = 156.0n
+  set start_vfilt   = 0.186
+  set start_x1      = 0.209
+  set start_x2      = 0.213
+  set start_vrep    = 0.2305
+end
+.endc
+
+* ============================================================================
+* Start search with the modulator running
+* ============================================================================
+
+* Each trial repeats the start of the main transient, reset release and
+* codes included, because the decisions switch C_L1 and the running circuit
+* settles at another amplitude than the reset state. The growth is taken
+* from two stretches of four periods at the same phase of the modulator
+* clock, from the starts of clocks 2 and 6, because C_L1 follows a pattern
+* of four clocks at mu 0.75 and a straight-line fit reads its ripple as
+* growth. The first step is proportional and the later ones are secants.
+* The next trial starts from the last current peak with the new current.
+* The search leaves the last trial's start state, which the main transient
+* repeats, and start_residual, the last step over the new current.
+*
+* The comparator leaves the operating point unresolved, and its first
+* decision sets C_L1 for clock 0, so trials from close states can take
+* different paths. At tt one trial in three grew faster than the others by
+* 4e-6 per period, about 1 % of start current.
+.control
+set search_k = 0
+set start_residual = 1
+while $search_k < $start_trials
+  set search_start_current = $start_current
+  set search_start_vfilt   = $start_vfilt
+  set search_start_x1      = $start_x1
+  set search_start_x2      = $start_x2
+  set search_start_vrep    = $start_vrep
+  alterparam istart  = $start_current
+  alterparam vfilt0  = $start_vfilt
+  alterparam x1_ic   = $start_x1
+  alterparam x2_ic   = $start_x2
+  alterparam vrep_ic = $start_vrep
+  reset
+  let search_period = 1/32768
+  let search_stop   = $start_periods*search_period
+  let search_step   = search_period/100
+  set search_stop_s = "$&search_stop"
+  set search_step_s = "$&search_step"
+  save i(v.xxtal.vmot) xcore.xalc.vfilt x1 x2 xcore.vrep win
+  tran $search_step_s $search_stop_s 0 $search_step_s
+
+  * four periods from the start of clock 2, and the same four of clock 6
+  let search_period = 1/32768
+  meas tran search_win when v(win)=$start_level_s rise=1 td=1.5259e-4
+  let search_ta = search_win + 32*search_period
+  set search_ta_s = "$&search_ta"
+  meas tran search_ca when i(v.xxtal.vmot)=0 rise=1 td=$search_ta_s
+  let search_tb = search_ca + 3.5*search_period
+  let search_tc = search_ca + 63.5*search_period
+  set search_ca_s = "$&search_ca"
+  set search_tb_s = "$&search_tb"
+  set search_tc_s = "$&search_tc"
+  meas tran search_cb when i(v.xxtal.vmot)=0 rise=1 td=$search_tb_s
+  meas tran search_cc when i(v.xxtal.vmot)=0 rise=1 td=$search_tc_s
+  let search_td = search_cc + 3.5*search_period
+  set search_cb_s = "$&search_cb"
+  set search_cc_s = "$&search_cc"
+  set search_td_s = "$&search_td"
+  meas tran search_cd when i(v.xxtal.vmot)=0 rise=1 td=$search_td_s
+  set search_cd_s = "$&search_cd"
+  meas tran search_ra rms i(v.xxtal.vmot) from=$search_ca_s to=$search_cb_s
+  meas tran search_rb rms i(v.xxtal.vmot) from=$search_cc_s to=$search_cd_s
+  meas tran search_vfa avg v(xcore.xalc.vfilt) from=$search_ca_s to=$search_cb_s
+  meas tran search_vfb avg v(xcore.xalc.vfilt) from=$search_cc_s to=$search_cd_s
+  let search_g = ln(search_rb/search_ra)/64
+
+  let search_i = $start_current
+  if $search_k = 0
+    let search_new = search_i*(1 + $start_gain*search_g)
+  else
+    let search_new = search_i - search_g*(search_i - $search_i_old)/(search_g - $search_g_old)
+  end
+  let search_res = abs(search_new - search_i)/search_new
+  echo "start trial $search_k: current $start_current growth $&search_g filter $&search_vfa to $&search_vfb"
+  set search_i_old   = "$&search_i"
+  set search_g_old   = "$&search_g"
+  set start_growth   = "$&search_g"
+  set start_residual = "$&search_res"
+
+  * A far first guess steps by at most 25 %, because the filter and the DC
+  * levels carried from the last peak belong to the old current.
+  if search_new > 1.25*search_i
+    let search_new = 1.25*search_i
+  end
+  if search_new < 0.8*search_i
+    let search_new = 0.8*search_i
+  end
+
+  * state at the last current peak, with the swing scaled to the new current
+  let search_slope = deriv(i(v.xxtal.vmot))
+  meas tran search_tpeak when search_slope=0 fall=last
+  set search_tpeak_s = "$&search_tpeak"
+  let search_tlast = search_tpeak - search_period
+  set search_tlast_s = "$&search_tlast"
+  meas tran search_ipeak  find i(v.xxtal.vmot) at=$search_tpeak_s
+  meas tran search_vfpeak find v(xcore.xalc.vfilt) at=$search_tpeak_s
+  meas tran search_x1     find v(x1) at=$search_tpeak_s
+  meas tran search_x2     find v(x2) at=$search_tpeak_s
+  meas tran search_vrep   find v(xcore.vrep) at=$search_tpeak_s
+  meas tran search_x1_mean avg v(x1) from=$search_tlast_s to=$search_tpeak_s
+  meas tran search_x2_mean avg v(x2) from=$search_tlast_s to=$search_tpeak_s
+  let search_scale = search_new/search_ipeak
+  let search_x1 = search_x1_mean + (search_x1 - search_x1_mean)*search_scale
+  let search_x2 = search_x2_mean + (search_x2 - search_x2_mean)*search_scale
+  set start_current = "$&search_new"
+  set start_vfilt   = "$&search_vfpeak"
+  set start_x1      = "$&search_x1"
+  set start_x2      = "$&search_x2"
+  set start_vrep    = "$&search_vrep"
+  echo "start trial $search_k end: current $&search_ipeak filter $&search_vfpeak x1 $&search_x1 x2 $&search_x2 vrep $&search_vrep"
+
+  let search_next = $search_k + 1
+  set search_k = "$&search_next"
+  destroy all
+end
+
+* the main transient repeats the last trial
+if $start_trials > 0
+  set start_current = $search_start_current
+  set start_vfilt   = $search_start_vfilt
+  set start_x1      = $search_start_x1
+  set start_x2      = $search_start_x2
+  set start_vrep    = $search_start_vrep
+end
+.endc
 
 * ============================================================================
 * Counted window
@@ -187,6 +300,14 @@ set b_applied = "$&b_code"
 * Reset is released 5 XO periods after the start, and the slicer's phase
 * decides the first rising edge, so the window is found from win. The run
 * ends after the decision that follows the last counted one.
+.control
+alterparam istart  = $start_current
+alterparam vfilt0  = $start_vfilt
+alterparam x1_ic   = $start_x1
+alterparam x2_ic   = $start_x2
+alterparam vrep_ic = $start_vrep
+reset
+let windows = $clocks_s
 let tclk  = 1/32768
 let tstop = (5 + 2 + 16*(windows + 2))*tclk
 let tstep = tclk/100
