@@ -135,7 +135,8 @@ alterparam b_word = $b_word_s
 * ============================================================================
 
 * First guesses are the running circuit's own state at a motional current
-* peak at each corner, which the supply tells apart.
+* peak at each corner, which the supply tells apart. The ff_hot state is the
+* secant estimate after two trials, with the filter still drifting.
 .control
 let trials = trials_cs
 set start_trials  = "$&trials"
@@ -158,11 +159,11 @@ if start_supply < 1.14
   set start_vrep    = 0.425311
 end
 if start_supply > 1.26
-  set start_current = 156.0n
-  set start_vfilt   = 0.186
-  set start_x1      = 0.209
-  set start_x2      = 0.213
-  set start_vrep    = 0.2305
+  set start_current = 126.55n
+  set start_vfilt   = 0.164885
+  set start_x1      = 0.215153
+  set start_x2      = 0.211542
+  set start_vrep    = 0.238661
 end
 .endc
 
