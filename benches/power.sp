@@ -45,7 +45,28 @@ vlogic vdd vdd_logic 0
 * The synthesised netlist has no clock tree yet. A single sg13g2_buf_4
 * stands for its root, because the slicer's minimum output stage driving
 * every flop directly stops the transient.
-xclock_root clk_root clk_xo vdd 0 sg13g2_buf_4
+xclock_root clk_root clk_edge vdd 0 sg13g2_buf_4
+
+* The slicer's edge crossed in one maximum step switched every flop's clock
+* stage at once and stopped the transient, so it reaches the clock root
+* through an event bridge whose edge is a breakpoint.
+aclk [clk_gate] [clk_s] clock_in
+.model clock_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+aclk_tree clk_s clk_d clock_tree
+.model clock_tree d_buffer rise_delay=2n fall_delay=2n
+aclk_edge [clk_d] [clk_edge] clock_edge
+.model clock_edge dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p
+
+* The bridge's short steps at the slicer's edges fall on the motional
+* current's peaks and troughs and make the start search take a trough for a
+* peak, so the clock runs only from two periods before the reset release.
+vclk_en clk_en 0 pwl(0 0 {trel - 2/32768} 0 {trel - 2/32768 + 1u} 1)
+bclk_gate clk_gate 0 v = v(clk_xo)*v(clk_en)
+
+* The clock root's input stays on the slicer as a load, fed apart so that
+* the root's own power is counted once.
+vload_clk vdd_load 0 {vdd}
+xload_clk load_clk clk_xo vdd_load 0 sg13g2_buf_4
 
 xlogic clk_root rst_n d_dsm
 + a_code_9 a_code_8 a_code_7 a_code_6 a_code_5 a_code_4 a_code_3 a_code_2 a_code_1 a_code_0
@@ -60,9 +81,9 @@ xlogic clk_root rst_n d_dsm
 + b_nb5 b_nb4 b_nb3 b_nb2 b_nb1 b_nb0 b_db5 b_db4 b_db3 b_db2 b_db1 b_db0
 + fb_p fb_n fb_d fb_pb fb_nb fb_db bit_out window_start vdd_logic 0 tcxo_ctrl
 
-* A 20 ns release switched every flop's reset stage in one step and stopped
-* the transient.
-vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 1u} {vdd})
+* A slow release switched every flop's reset stage within one long step and
+* stopped the transient, so it has a cell's edge between two breakpoints.
+vrst rst_src 0 pwl(0 0 {trel} 0 {trel + 150p} {vdd})
 rrst rst_src rst_n 1k
 
 * code pins at a = +8, b = -7, near mu 0.75 at 25 C
