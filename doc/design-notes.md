@@ -185,7 +185,17 @@ With these states the tcxo_smoke runs below started within 0.14, 0.022 and 0.023
 | ss_cold | 94b8134 | 0.022 % | 15.2 min | -0.0097 | 349 | -0.53 % | 0.988 | 102.3 | 245.3 |
 | ff_hot | 94b8134 | 0.023 % | 15.4 min | -0.056 | 389 | -0.57 % | 0.988 | 134.7 | 30.7 |
 
-**The envelope falls while C_L1 switches (open).** The search runs with the logic in reset and C_L1 off. tcxo_smoke at tt (081a483) lost 0.73 % over the second half, against the -0.3 % of its row. Copies of the same deck lost 0.057 % with the reset held through the main run and 0.059 % with the modulator running and C_L1 held off. The running circuit therefore settles to another amplitude than the reset state that the search finds, and the start must be found with C_L1 switching.
+**The envelope fell once C_L1 switched.** The start search ran its trials with the logic in reset and C_L1 off, so it found the amplitude of the reset state. In the main transient the decisions switch C_L1, and the envelope fell by 0.73 % (tt), 0.53 % (ss_cold) and 0.57 % (ff_hot) over the second half (design runs of 081a483 and 94b8134). Copies of the same deck lost 0.057 % with the reset held through the main run and 0.059 % with the modulator running and C_L1 held off. Copies of the tt deck (on 0bfb974) were then started at 100, 90, 75 and 55 % of the reset state's current with the modulator running, and their amplitude grew by -9.9e-5, -7.7e-5, -1.9e-5 and +1.55e-4 per period between clocks 2 and 6. With C_L1 switching the circuit loses about 1.4e-4 per period at the reset amplitude, and that loss falls only slowly with amplitude, so over a run of this length the running circuit settles 28 % (tt) and 36 % (ss_cold) below the reset state's start current, with the ALC filter carried from trial to trial. Fix: tcxo_whole.spice sets the codes before the search, and each trial repeats the first 108 periods of the main transient, reset release included. The growth is taken between four periods from the start of clock 2 and the same four periods of clock 6, because C_L1 follows a four-clock pattern at mu 0.75 and a straight-line fit reads its ripple as growth (-1.12e-4 against -0.99e-4 per period). The first step uses a gain of 2500 (about 2700 was measured at tt and 6000 at ss_cold), and later steps are secants. The main transient repeats the last trial's start state, and tcxo_smoke runs one trial. xo_start.spice and dc_step are unchanged.
+
+The comparator leaves the operating point unresolved, and its first decision sets C_L1 for clock 0. At tt one trial in three grew faster than the others by 4e-6 per period, about 1 % of start current, so a residual below that is not resolved. With a steady start the second-half fit still reads the C_L1 pattern: -0.23 % at tt (decisions 0 1 1 1) and +0.19 % at ss_cold (0 1 1 0). Whether the ALC, whose envelope pole at 0.3 s no transient here reaches, restores the reset state's amplitude over seconds is not shown by these runs.
+
+The table gives the start states at a motional current peak that tcxo_whole.spice holds.
+
+| Corner | Start current | Filter | X1 | X2 | VREP | Origin |
+|---|---|---|---|---|---|---|
+| tt | 108.392 nA | 0.258637 V | 0.322345 V | 0.319232 V | 0.339123 V | secant of two trials, growth 1.2e-7 per period |
+| ss_cold | 125.10 nA | 0.377259 V | 0.407916 V | 0.404972 V | 0.425311 V | secant after four trials |
+| ff_hot | 126.55 nA | 0.164885 V | 0.215153 V | 0.211542 V | 0.238661 V | secant after two trials, the filter still drifting by 2.4 mV in 64 periods |
 
 **tcxo_short stops in the comparator's latch (open).** tcxo_short at tt (design run of cd0cbca) stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after the comparator clock rose. A copy of the deck that saved more nodes stopped at the same time. There DIN had fallen to 0.59 V against 1.22 V on DIP, LP and LN were still near 0 V, so the latch had only begun to regenerate, and the step had grown to 19.4 ns. TAIL2 dipped to -0.46 V right after the clock edge. The stop of 9ce5971 at 11.37 ms falls at the same phase of the modulator clock. The latch nodes LP and LN and the tail TAIL2 need their loads checked against this edge.
 
@@ -280,5 +290,22 @@ The runs of the bench itself (`signoff sim benches/long.toml power --corner tt`)
 |---|---|---|---|---|---|---|---|
 | 1 | 59e712d | new logic ports, wire loads, start search carrying X1, X2 and VREP | start trial 1 stopped at 30.39 us after trial 0 ended with a growth of -2.7e-5 per period, and the run was ended by hand | none | none | 12.5 | none |
 | 2 | d6b565d | 1 fF inside the cells, reset released at 5.25 periods | the main transient stopped at 183.09 us, at the second slicer edge after the reset release, with 711 time points accepted | 0.0094 | 57 | 37 | none |
+| 3 | 01be869 | event bridge on the clock, the clock gated in the start search, 150 ps reset release | the main transient stopped at 2.58093 ms (84.6 of its 264 periods) at the C_L1 switch's gate node GAB, 1.4 us after a slicer edge, with 21327 time points accepted | 0.0118 | 6415 | about 108 | none |
 
 In run 2 the four start trials grew by -2.6e-5, 5.5e-6, 1.4e-5 and 4.8e-6 per period and took about 7.5 CPU-minutes each, so the search lands within 1 % of the steady amplitude. At its operating point the IP draws 644 nA, of which 29 nA is the logic's, which puts the power at the operating point near 0.77 uW. The transient figure is still missing.
+
+**Event bridge on the clock.** The slicer's edge now reaches the clock root through an adc_bridge, a d_buffer of 2 ns and a dac_bridge with 150 ps edges, whose breakpoints carry the run through the slicer's edges. The root is still a buf_4 on VDD, and a second buf_4 on a supply of its own loads the slicer, so that the root's power is counted once. The bridge's short steps at the slicer's edges fall on the motional current's peaks and troughs, and the start search then took a trough for a peak (start residual 1.99). The clock is therefore gated off until two periods before the reset release, and the reset is released with a 150 ps edge between two breakpoints. With any XSPICE device present ngspice runs at trtol 1, and xtrtol 7 stopped about 1 us after a slicer edge. The table lists short copies of the deck (one start trial of 8 periods, 40 periods of main transient). Their CPU is ngspice's analysis time for the main transient.
+
+| Variant | Stop | Time points | Rejected | CPU (s) |
+|---|---|---|---|---|
+| base | 199.49 us, slicer edge after the reset release | 727 | 51 | 342 |
+| bridge, clock always on, 1 us reset ramp | none; start residual 1.99 (a trough taken for a peak); 0.866 uW | 10302 | 3136 | 1861 |
+| the line above at ss_cold | 160.43 us, reset release | 677 | 83 | not read |
+| the line above at tt with xtrtol 7 | 160.67 us, reset release | 791 | 71 | not read |
+| bridge, clock gated in the start search, 150 ps reset, xtrtol 7 | 627.40 us, 1 us after a slicer edge | 2999 | 268 | 1121 |
+| the line above with a step of tclk/97 | 657.78 us, 1 us after a slicer edge | 3093 | 270 | 1116 |
+| bridge, clock gated in the start search, 150 ps reset (5e5514f) | none; residual 0.049; 0.865 uW, 720.8 nA, logic 60.6 nA | 10076 | 3039 | 1715 |
+| the line above at ss_cold | none; residual 0.53 (tt first guesses); 0.839 uW, 776.9 nA, logic 29.4 nA | 10154 | 3215 | 1725 |
+| the committed short copy with KLU | the operating point failed (NaN at the first time point) | 0 | 0 | none |
+
+The committed deck costs about 43 s of CPU for each XO period of the main transient (250 time points at about 5 iterations each) and about 30 s in the start trials, so a whole run takes about 4 hours. Run 3 of the bench stopped at the C_L1 switch's gate node 1.4 us after a slicer edge, like the xtrtol variants, which points at a free-running edge in the C_L1 gate drivers that the logic now drives at transistor level (open). The 0.865 uW of the short copy at tt is a transient figure over 2 modulator clocks, not the bench's 16.

@@ -73,6 +73,7 @@ The whole-circuit runs are listed last.
 | tcxo_short | 9ce5971 | stopped at 11.37 ms, 372 of its 2087 XO periods, with 'timestep too small' right after the logic was backed up by 0.7 ns; the start search still used the tt guesses of dc_step | about 30 min |
 | tcxo_short | cd0cbca | stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after a comparator clock edge; 216156 accepted and 53417 rejected time points | 74 min |
 | power | 59e712d, d6b565d | stopped in the start search (30.4 us) and in the main transient (183.1 us); design notes, section 10 | 12.5 min, about 37 min |
+| power | 01be869 | stopped at 2.58093 ms, 84.6 of its 264 main periods, at xcore.xcl1.gab 1.4 us after a slicer edge; start residual 0.0118, 21327 points accepted and 6415 rejected, no power_uw | about 108 min |
 
 
 ## 4. Open
