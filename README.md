@@ -123,17 +123,17 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | bias_start | ci | 3 | 0.24 min | the CI deck at tt, run again alone | 3 min |
 | dc_step | ci | 3, and 3 for its fault | 9.8 min | CI | 8 min |
 | modulator_smoke, 32 clocks | ci | 3 | 5.7 min | CI | 5 min |
-| tcxo_smoke, 8 clocks | ci | 3 | 13.6 min | CI | 10 min |
+| tcxo_smoke, 8 clocks, one start trial of 108 XO periods | ci | 3 | 15.8 min | design run of c4feb14 | 10 min |
 | dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
 | modulator, 256 clocks | full | 9, and 20 mismatch samples | 41 min | design runs of 9ce5971 | 30 min |
-| tcxo_short, 2048 XO periods | full | 3 | about 2.2 hours (estimate from 3.6 s for each XO period) | the stopped design run of 9ce5971 | 150 min |
-| power, 16 modulator clocks | full | 1 | not ended, about 70 to 120 min (estimate) | design notes, section 10 | 60 min |
+| tcxo_short, 2048 XO periods | full | 3 | about 2.3 hours (estimate: 3.4 s for each XO period and four start trials of 108 periods at 2.9 s) | the stopped design run of cd0cbca and the smoke run of c4feb14 | 150 min |
+| power, 16 modulator clocks | full | 1 | about 4 hours (estimate: 43 s for each XO period of the main transient, 12 min for each start trial) | the stopped design run of 01be869 (108 min to 84.6 of its 264 periods) | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed 128.5 and 141.1 core-minutes in its two runs, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search.
+`.ci/run` printed 128.5 and 141.1 core-minutes in its two runs, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is four times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, with the trtol of 1 that any XSPICE device imposes.
 
 ## 6. Open problems
 
-The long transients stopped at free-running edges of a few fF, where the kit's PSP103 has no Newton limiting, and at the logic's clock edges, where ngspice backed up a step behind the time that the co-simulated logic had already reached. The slicer, the comparator, the integrator's switch logic and the C_L1 drivers now carry their wire loads and capacitors, the modulator bench puts time points on every clock edge, and the whole-circuit benches hand the slicer's edge to the logic 2 ns late. dc_step ends at every corner and the modulator runs 256 clocks to their end. The power bench, whose logic is transistors clocked by the slicer, still stops within a few XO periods (design notes, section 10).
+The long transients stopped at free-running edges of a few fF, where the kit's PSP103 has no Newton limiting, and at the logic's clock edges, where ngspice backed up a step behind the time that the co-simulated logic had already reached. The slicer, the comparator, the integrator's switch logic and the C_L1 drivers now carry their wire loads and capacitors, and every bench puts a time point on each clock edge of the logic. dc_step ends at every corner, the modulator runs 256 clocks to their end, and the whole-circuit smoke bench runs without a backup of the logic. tcxo_short still stops in the comparator's latch after 1172 of its 2087 XO periods, and the power bench stops at the C_L1 gate drivers after 84.6 of its 264 main periods (design notes, sections 7 and 10).
 
-The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 % (dac_mismatch without mismatch at tt, design run of 4fe6f26). Gate tunnelling on the diode-driven gate lines of the mirrors takes that current (design notes, section 9), and the DAC mismatch check in CI shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the start search finds the steady amplitude with C_L1 off, so the envelope falls once C_L1 switches. dc_step still misses 10 mV at every corner, and the drain clips at ff_hot. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.
+The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 % (dac_mismatch without mismatch at tt, design run of 4fe6f26). Gate tunnelling on the diode-driven gate lines of the mirrors takes that current (design notes, section 9), and the DAC mismatch check in CI shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the integrator now works as in the modulator bench, once the co-simulated logic sends all its outputs in every transient. The whole circuit's start is found with the modulator running, which meets the start and envelope rows at tt, but the one trial of the smoke bench lands about 1.2 % off at ss_cold and ff_hot. With C_L1 switching the running circuit settles about 28 to 43 % below the reset state's crystal current within these runs. dc_step still misses 10 mV at every corner. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

@@ -64,6 +64,12 @@ The short CI benches were run at their corners while designing. Their runs in CI
 | tcxo_smoke | cd0cbca | ss_cold | ended without a backup of the logic | start residual 1.09 %, rc_error -0.0097, envelope -0.55 %, amp_ratio 0.988, A1 103.9 mV, trough 241.8 mV | 12.2 min |
 | tcxo_smoke | cd0cbca | ff_hot | ended without a backup of the logic | start residual 0.13 %, rc_error -0.056, envelope -0.57 %, amp_ratio 0.988, A1 134.7 mV, trough 30.7 mV | 14.7 min |
 | tcxo_short, six 231-period copies with one start trial | ae70d0c, cd0cbca | tt | all ended | backups and rejected points in the design notes, section 1 | 15 to 18 min each |
+| tcxo_smoke | c4feb14 (start found with the modulator running, one trial) | tt | ended | start residual 0.030 %, rc_error -0.029, amp_ratio 0.9944, envelope -0.229 %, A1 61.8 mV, trough 238 mV, 7548 of 37945 points rejected | 15.8 min |
+| tcxo_smoke | the tree of c4feb14 before its first guesses, three trials | tt | ended | start residual 0.033 %, rc_error -0.029, amp_ratio 0.9948, envelope -0.213 %, A1 61.5 mV, trough 238 mV | 28.6 min |
+| tcxo_smoke | as above, four trials from the reset state's guess | ss_cold | ended | start residual 0.72 %, rc_error -0.0096, amp_ratio 1.0009, envelope +0.189 %, A1 66.5 mV, trough 313 mV | 36.9 min |
+| tcxo_smoke | as above, two trials from 156 nA | ff_hot | ended | start residual 11.0 %, rc_error -0.056, amp_ratio 0.9977, envelope +0.014 %, A1 85.4 mV, trough 96.5 mV | 22.4 min |
+| tcxo_smoke | e1d773f (the running-state search with the logic's clock-edge breakpoint, one trial) | ss_cold | ended | start residual 1.21 %, rc_error -0.0096, amp_ratio 1.0007, envelope +0.186 %, A1 66.5 mV, trough 313 mV | 17.2 min |
+| tcxo_smoke | e1d773f | ff_hot | ended | start residual 1.31 %, rc_error -0.056, amp_ratio 1.0008, envelope +0.183 %, A1 77.7 mV, trough 110 mV | 16.1 min |
 
 The whole-circuit runs are listed last.
 
