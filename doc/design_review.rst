@@ -133,8 +133,8 @@ The first circuit was reviewed as transistors, and the split of the benches into
    * - 17
      - Long transients stopped with 'timestep too small' at free-running edges, because the kit's PSP103 has no Newton limiting.
      - blocks every long row
-     - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load, the slicer's starved rails and outputs and the comparator's set-reset nodes carry MIM capacitors, and the logic's outputs reach the switches as cell edges. A second cause was found: ngspice backed up steps behind the co-simulated logic's time at clock edges. The modulator bench puts time points on every clock edge, and the whole-circuit benches give the slicer's edge to the logic 2 ns late. Each long bench prints its rejected time points.
-     - dc_step at every corner in CI, and the 256-clock modulator runs at tt in ``doc/long-runs.md``. The power bench still stops (pending).
+     - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load, the slicer's starved rails and outputs and the comparator's set-reset nodes carry MIM capacitors, and the logic's outputs reach the switches as cell edges. A second cause was found: ngspice backed up steps behind the co-simulated logic's time at clock edges. Every bench puts a time point on each clock edge that the logic takes: the modulator bench from a dummy pulse source, the whole-circuit benches from a dummy bridge on the logic's clock, and the power bench from an event bridge that hands the slicer's edge to its clock root. Each long bench prints its rejected time points.
+     - dc_step at every corner in CI, and the 256-clock modulator runs at tt in ``doc/long-runs.md``. tcxo_short still stops in the comparator's latch and the power bench at the C_L1 gate drivers (pending).
    * - 18
      - The plan assumed 1 to 3 us for a device evaluation, against 11 us measured, so a full sign-off was near 55 core-hours.
      - blocks CI and the full sign-off
@@ -168,7 +168,7 @@ The first circuit was reviewed as transistors, and the split of the benches into
    * - 24
      - Over 128 XO periods a dead amplifier loses only 1.2 % of amplitude, inside a 2 % start tolerance, and an 8-clock density has a quantum of about 0.13.
      - blocks the whole-circuit check in CI
-     - tcxo_smoke starts within 0.2 %, holds the envelope's change over its second half to -0.3 %, and reports the residue-corrected density.
+     - tcxo_smoke starts within 0.2 %, holds the envelope's change over its second half to -0.3 %, and reports the residue-corrected density. Its start is found with the modulator running and C_L1 switching, because the running circuit settles below the reset state's amplitude.
      - tcxo_smoke_start, tcxo_smoke_envelope and tcxo_smoke_density at every corner in CI.
    * - 25
      - The work orders were each too large for one step.
