@@ -81,7 +81,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit f5e0f7f on 2026-12-21 from 03:48 to 04:22 UTC (`signoff run signoff/elmtick.toml`, the ci set, SIGNOFF OPEN after 1991 s of wall time on 8 cores that other simulations shared). The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A second run of `.ci/run` at commit 7379bbe, after changes to the documents and to the reasons in `signoff/pending` only, gave the same figures to the last digit (SIGNOFF OPEN, 2253 s of wall time, 141.1 core-minutes). A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 0a997a1 on 2026-12-21 from 09:32 to 10:06 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1993 s of wall time and 126.3 core-minutes on 8 cores). That run ended in SIGNOFF FAIL only because two open rows, tcxo_smoke_envelope and drain_trough, were met at every corner and signoff asks for such rows to leave `signoff/pending`. They were removed at 991cecd, whose CI run is named in section 5. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -94,8 +94,8 @@ The table gives each locked row with its figure at each corner. Every figure is 
 | dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | CI, each run to its end |
 | bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of 9ce5971 |
 | bit_density_mismatch | sigma at most 0.01 | not run (the operating-point check gives 0.062) | | | |
-| power | at most 3 uW | not measured, the bench stops | | | design notes, section 10 |
-| whole_bit_density, whole_oscillation | 0.025, at least 0.95 | not measured, tcxo_short stopped at 372 of 2048 periods | not run | not run | design run of 9ce5971 |
+| power | at most 3 uW | not measured: the bench stopped at 84.6 of its 264 main periods; a short copy gave 0.865 uW over 2 modulator clocks | not run (short copy 0.839 uW) | not run | design run of 01be869 and short copies of 5e5514f, design notes, section 10 |
+| whole_bit_density, whole_oscillation | 0.025, at least 0.95 | not measured, tcxo_short stopped at 1172 of 2087 periods | not run | not run | design run of cd0cbca |
 | whole_bit_density_typical, whole_oscillation_typical | 0.01, at least 0.9 | not run | | | |
 | frequency_error, model_agreement, logic and flow rows | | not built | | | |
 
@@ -105,12 +105,12 @@ The rows of the project's own in the CI set hold short runs of the same quantiti
 |---|---|---|---|---|
 | modulator_smoke_density (32 clocks, mu 0.75) | at most 0.01 | 0.030 | 0.012 | 0.041 |
 | dac_mismatch_sigma (20 operating points) | at most 0.01 | 0.062 | 0.056 | 0.074 |
-| tcxo_smoke_start | at most 0.002 | 0.0013 | 0.0014 | 0.0002 |
-| tcxo_smoke_envelope | at least -0.3 % | -0.011 % | -0.148 % | -0.548 % |
-| tcxo_smoke_density | at most 0.01 | 0.54 | 0.57 | 0.14 |
-| drain_trough | at least 100 mV | 193 mV | 245 mV | 31 mV |
+| tcxo_smoke_start | at most 0.002 | 0.0100 | 0.0121 | 0.0131 |
+| tcxo_smoke_envelope | at least -0.3 % | -0.213 % | +0.186 % | +0.183 % |
+| tcxo_smoke_density | at most 0.01 | 0.029 | 0.0096 | 0.056 |
+| drain_trough | at least 100 mV | 238 mV | 313 mV | 110 mV |
 
-The bit-density rows miss because the DAC's Ia/Ib unit ratio lies about 1.2 % below the ratio of the bias cell's PTAT and VBE/R resistor currents, which the formula takes, and at a = 8 the density moves by about 2 for each unit of ratio error. The density corrected by the integrator's residue agreed with the plain count within 0.00003 over 256 clocks. In the whole circuit the integrator sits with both outputs at the supply, so the whole-circuit density is not yet a figure of the modulator (section 6).
+The bit-density rows miss because the DAC's Ia/Ib unit ratio lies about 1.2 % below the ratio of the bias cell's PTAT and VBE/R resistor currents, which the formula takes, and at a = 8 the density moves by about 2 for each unit of ratio error. The density corrected by the integrator's residue agreed with the plain count within 0.00003 over 256 clocks. The whole-circuit smoke bench gives the same density errors as the modulator smoke bench at tt and ss_cold, and 0.015 more at ff_hot, which is not traced. Its start is found with the modulator running, and at ff_hot the drain trough now clears 100 mV only because the running circuit settles at a lower amplitude (section 6).
 
 ## 5. Cost of the benches
 
@@ -121,16 +121,16 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | pierce_ac | ci | 3 | 0.8 min | the CI deck at tt, run again alone | 3 min |
 | ota_loop | ci | 3 | 0.15 min | the CI deck at tt, run again alone | 3 min |
 | bias_start | ci | 3 | 0.24 min | the CI deck at tt, run again alone | 3 min |
-| dc_step | ci | 3, and 3 for its fault | 9.8 min | CI | 8 min |
-| modulator_smoke, 32 clocks | ci | 3 | 5.7 min | CI | 5 min |
-| tcxo_smoke, 8 clocks, one start trial of 108 XO periods | ci | 3 | 15.8 min | design run of c4feb14 | 10 min |
+| dc_step | ci | 3, and 3 for its fault | 8.6 min | CI at 0a997a1 (cpu_seconds of the deck) | 8 min |
+| modulator_smoke, 32 clocks | ci | 3 | 4.9 min | CI at 0a997a1 (cpu_seconds of the deck) | 5 min |
+| tcxo_smoke, 8 clocks, one start trial of 108 XO periods | ci | 3 | 13.6 min | CI at 0a997a1 (cpu_seconds of the deck) | 10 min |
 | dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
 | modulator, 256 clocks | full | 9, and 20 mismatch samples | 41 min | design runs of 9ce5971 | 30 min |
 | tcxo_short, 2048 XO periods | full | 3 | about 2.3 hours (estimate: 3.4 s for each XO period and four start trials of 108 periods at 2.9 s) | the stopped design run of cd0cbca and the smoke run of c4feb14 | 150 min |
 | power, 16 modulator clocks | full | 1 | about 4 hours (estimate: 43 s for each XO period of the main transient, 12 min for each start trial) | the stopped design run of 01be869 (108 min to 84.6 of its 264 periods) | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed 128.5 and 141.1 core-minutes in its two runs, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is four times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, with the trtol of 1 that any XSPICE device imposes.
+`.ci/run` printed 128.5, 141.1 and 126.3 core-minutes in its runs at f5e0f7f, 7379bbe and 0a997a1, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is four times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, with the trtol of 1 that any XSPICE device imposes.
 
 ## 6. Open problems
 
