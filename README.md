@@ -81,7 +81,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 0a997a1 on 2026-12-21 from 09:32 to 10:06 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1993 s of wall time and 126.3 core-minutes on 8 cores). That run ended in SIGNOFF FAIL only because two open rows, tcxo_smoke_envelope and drain_trough, were met at every corner and signoff asks for such rows to leave `signoff/pending`. They were removed at 991cecd, whose CI run is named in section 5. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 0a997a1 on 2026-12-21 from 09:32 to 10:06 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1993 s of wall time and 126.3 core-minutes on 8 cores). That run ended in SIGNOFF FAIL only because two open rows, tcxo_smoke_envelope and drain_trough, were met at every corner and signoff asks for such rows to leave `signoff/pending`. They were removed at 991cecd, whose run of `.ci/run` in a clean clone with an empty HOME (2026-12-21, 10:07 to 10:43 UTC) ended in SIGNOFF OPEN with exit 0 after 2071 s of wall time and 145.3 core-minutes. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -130,7 +130,7 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | power, 16 modulator clocks | full | 1 | about 4 hours (estimate: 43 s for each XO period of the main transient, 12 min for each start trial) | the stopped design run of 01be869 (108 min to 84.6 of its 264 periods) | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed 128.5, 141.1 and 126.3 core-minutes in its runs at f5e0f7f, 7379bbe and 0a997a1, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is four times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, with the trtol of 1 that any XSPICE device imposes.
+`.ci/run` printed 128.5, 141.1, 126.3 and 145.3 core-minutes in its runs at f5e0f7f, 7379bbe, 0a997a1 and 991cecd, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is four times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, with the trtol of 1 that any XSPICE device imposes.
 
 ## 6. Open problems
 
