@@ -17,7 +17,7 @@ No full or whole run has been made yet. The modulator, tcxo_short and power benc
 
 ## 3. Design runs
 
-The runs below were made with `signoff sim` on the stated commit, or with ngspice on a copy of the deck that `signoff sim` composed, which the table says. Each ran on one thread at tt unless the table names another corner. Figures are those the bench printed. CPU is that of the ngspice process.
+The runs below were made on 2026-12-20 and 2026-12-21 with `signoff sim` on the stated commit, or with ngspice on a copy of the deck that `signoff sim` composed, which the table says. Each ran on one thread at tt unless the table names another corner. Figures are those the bench printed. CPU is that of the ngspice process.
 
 The 256-clock modulator runs are listed first.
 
