@@ -139,8 +139,12 @@ set start_vfilt     = 0.265
 set start_x1        = 0.284
 set start_x2        = 0.279
 set start_vrep      = 0.294
-set start_periods   = 24
-set start_trials    = 4
+* Two trials of 8 periods: the logic is evaluated at every time point even
+* with its clock gated, so a trial period costs about 30 s of CPU, and the
+* supply power moves little with the last percent of amplitude (the short
+* copies of the deck gave 0.865 uW after one trial with a residual of 0.049).
+set start_periods   = 8
+set start_trials    = 2
 .endc
 
 .include $ROOT/benches/include/xo_start.spice
