@@ -142,8 +142,10 @@ alterparam b_word = $b_word_s
 * ============================================================================
 
 * First guesses are the running circuit's own state at a motional current
-* peak at each corner, which the supply tells apart. The ff_hot state is the
-* secant estimate after two trials, with the filter still drifting.
+* peak at each corner, which the supply tells apart: the start of the search
+* trial whose growth came nearest to zero. They are written as the search
+* prints them, because a start current 0.01 % away can take another first
+* decision and grow faster by about 4e-6 per period (see below).
 .control
 let trials = trials_cs
 set start_trials  = "$&trials"
@@ -153,24 +155,24 @@ set start_gain    = 2500
 let start_supply = @vdd[dc]
 let start_level  = start_supply/2
 set start_level_s = "$&start_level"
-set start_current = 108.392n
-set start_vfilt   = 0.258637
-set start_x1      = 0.322345
-set start_x2      = 0.319232
-set start_vrep    = 0.339123
+set start_current = 1.09354E-07
+set start_vfilt   = 0.258814
+set start_x1      = 0.321445
+set start_x2      = 0.318405
+set start_vrep    = 0.33838
 if start_supply < 1.14
-  set start_current = 125.10n
-  set start_vfilt   = 0.377259
-  set start_x1      = 0.407916
-  set start_x2      = 0.404972
-  set start_vrep    = 0.425311
+  set start_current = 1.26750E-07
+  set start_vfilt   = 0.377464
+  set start_x1      = 0.40676
+  set start_x2      = 0.403904
+  set start_vrep    = 0.424409
 end
 if start_supply > 1.26
-  set start_current = 126.55n
-  set start_vfilt   = 0.164885
-  set start_x1      = 0.215153
-  set start_x2      = 0.211542
-  set start_vrep    = 0.238661
+  set start_current = 1.29789E-07
+  set start_vfilt   = 0.160776
+  set start_x1      = 0.219877
+  set start_x2      = 0.215608
+  set start_vrep    = 0.242441
 end
 .endc
 

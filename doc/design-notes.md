@@ -193,9 +193,13 @@ The table gives the start states at a motional current peak that tcxo_whole.spic
 
 | Corner | Start current | Filter | X1 | X2 | VREP | Origin |
 |---|---|---|---|---|---|---|
-| tt | 108.392 nA | 0.258637 V | 0.322345 V | 0.319232 V | 0.339123 V | secant of two trials, growth 1.2e-7 per period |
-| ss_cold | 125.10 nA | 0.377259 V | 0.407916 V | 0.404972 V | 0.425311 V | secant after four trials |
-| ff_hot | 126.55 nA | 0.164885 V | 0.215153 V | 0.211542 V | 0.238661 V | secant after two trials, the filter still drifting by 2.4 mV in 64 periods |
+| tt | 109.354 nA | 0.258814 V | 0.321445 V | 0.318405 V | 0.33838 V | second trial of a search from the first state's trial, growth 3.6e-8 per period |
+| ss_cold | 126.750 nA | 0.377464 V | 0.40676 V | 0.403904 V | 0.424409 V | a trial at the zero of the lower branch through the searches' trials, growth 4.8e-7 per period |
+| ff_hot | 129.789 nA | 0.160776 V | 0.219877 V | 0.215608 V | 0.242441 V | fourth trial of a search from the first state, growth -4.1e-8 per period |
+
+**The held states had drifted.** In CI at 0a997a1 the one trial of tcxo_smoke landed 1.0, 1.21 and 1.31 % off at tt, ss_cold and ff_hot, always growing: from the states held then, copies of the deck of b426b02 grew by 4.0e-6, 4.9e-6 and 5.3e-6 per period (design runs of 2026-12-21). Those states were found before the logic's clock edges got their time points, and a copy of the tt deck without those time points had landed 0.030 % off (c4feb14). New searches on the deck of b426b02 gave the states in the table. The growth is not smooth in the start current: at tt, 109.354 nA grew by 3.6e-8 and 109.364 nA by -4.0e-6 per period, and at ss_cold the trials at 127.27, 127.56, 127.66, 127.70 and 127.97 nA grew by +2.2e-6, +0.92e-6, -2.26e-6, -2.46e-6 and -3.04e-6, a jump of about 3e-6 between 127.56 and 127.66 nA, as a different first decision switches C_L1 in clock 0. The held states are therefore written as the search prints them, and a change of the circuit or the deck that moves the first decision calls for a new search. In design runs of tcxo_smoke on 2026-12-21 with these states, its one trial landed 0.0091 % off at tt, 0.12 % at ss_cold and 0.010 % at ff_hot.
+
+**A start trial stopped at a comparator decision.** The second trial of the tt search, from 109.482 nA, stopped at 2.58048 ms with 'timestep too small', 150 ns after the comparator clock rose in clock 4, the first clock whose decision falls from 1 to 0. It stops at the same time again from the same start state, so the case can be replayed in about 5 CPU-minutes. In the last accepted points LN has risen to 0.62 V, RSTB is falling through 0.81 V, QB has begun to rise and the steps are 4 to 20 ns. Right after the clock edge TAIL2 was kicked to -0.47 V through the gate of its 10 um tail device. Two copies of the replay, one with 50 fF in place of 10 fF on the set-reset latch's stack nodes SX, RX, QX and QBX and one with 50 fF in place of 5 fF on TAIL1 and TAIL2, each ran the trial to its end. That is one case each, and a change of the circuit moves a chaotic stop, so neither is shown to be a cure; the comparator is unchanged.
 
 **tcxo_short stops in the comparator's latch (open).** tcxo_short at tt (design run of cd0cbca) stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after the comparator clock rose. A copy of the deck that saved more nodes stopped at the same time. There DIN had fallen to 0.59 V against 1.22 V on DIP, LP and LN were still near 0 V, so the latch had only begun to regenerate, and the step had grown to 19.4 ns. TAIL2 dipped to -0.46 V right after the clock edge. The stop of 9ce5971 at 11.37 ms falls at the same phase of the modulator clock. The latch nodes LP and LN and the tail TAIL2 need their loads checked against this edge.
 
@@ -252,7 +256,7 @@ The Ia sources then run 2.9 % below the PTAT string at tt (M2 at 15.380 nA again
 
 ## 10. Power bench
 
-The power bench (`benches/power.sp`) runs the whole IP with the crystal model and the runtime logic as its synthesised sg13g2 netlist at transistor level. The slicer clocks the logic through one sg13g2_buf_4, which stands for the root of a clock tree that the netlist does not have yet. The start search carries X1, X2, VREP and VFILT from trial to trial as dc_step does (four trials of 24 periods). The main transient releases the reset 5.25 periods after its start and averages the supply power over the 256 XO periods that follow the eighth. The bench prints power_uw, current_na, logic_na (the logic's own supply current), the start residual and the main transient's time points, and prints no power figure when the transient ends early.
+The power bench (`benches/power.sp`) runs the whole IP with the crystal model and the runtime logic as its synthesised sg13g2 netlist at transistor level. The slicer clocks the logic through one sg13g2_buf_4, which stands for the root of a clock tree that the netlist does not have yet. The start search carries X1, X2, VREP and VFILT from trial to trial as dc_step does (two trials of 8 periods, below). The main transient releases the reset 5.25 periods after its start and averages the supply power over the 256 XO periods that follow the eighth. The bench prints power_uw, current_na, logic_na (the logic's own supply current), the start residual and the main transient's time points, and prints no power figure when the transient ends early.
 
 **The logic's supply was left open.** From the 100th node of an instance line on, ngspice 45 replaces a node that is named like a parameter with a new node named after the parameter in braces. The node `vdd` at the end of the 114-node `xlogic` line therefore became a node `{vdd}` at 9 mV, and the first trial stopped at 15.8 us. A subcircuit of one resistor with 101 ports shows the same. Fix: the logic is fed from `vdd_logic` through the zero-volt source `vlogic`, which also measures the logic's current.
 
@@ -309,3 +313,15 @@ In run 2 the four start trials grew by -2.6e-5, 5.5e-6, 1.4e-5 and 4.8e-6 per pe
 | the committed short copy with KLU | the operating point failed (NaN at the first time point) | 0 | 0 | none |
 
 The committed deck costs about 43 s of CPU for each XO period of the main transient (250 time points at about 5 iterations each) and about 30 s in the start trials, so a whole run takes about 4 hours. Run 3 of the bench stopped at the C_L1 switch's gate node 1.4 us after a slicer edge, like the xtrtol variants, which points at a free-running edge in the C_L1 gate drivers that the logic now drives at transistor level (open). The 0.865 uW of the short copy at tt is a transient figure over 2 modulator clocks, not the bench's 16.
+
+**Where the CPU goes.** Five short copies of the deck of b426b02 at tt (one start trial of 8 periods, then 32 periods of main transient with the reset released at 5.25) were run side by side as design runs on 2026-12-21. The table gives ngspice's figures for the main transient.
+
+| Variant | Accepted | Rejected | Iterations | CPU (s) | power_uw |
+|---|---|---|---|---|---|
+| the deck as committed (maximum step tclk/100, 150 ps clock edge) | 7962 | 2366 | 41437 | 1101 | 0.8637 |
+| maximum step tclk/50 | 6807 | 2472 | 39833 | 1056 | 0.8636 |
+| maximum step tclk/67 | 7174 | 2439 | 39908 | 1055 | 0.8633 |
+| 1 ns clock edge | 7885 | 2439 | 42210 | 1133 | 0.8637 |
+| tclk/50 and 1 ns clock edge | 6734 | 2517 | 39992 | 1060 | 0.8636 |
+
+In the committed copy an XO period of the running logic has about 258 accepted points: about 90 at the maximum step between the edges and about 170 at the two slicer edges, of which about 30 fall as O2 nears O3's threshold and 20 to 36 within 10 ns of the clock root's edge; 2138 of the steps are shorter than 100 ps. Each accepted point takes 5.2 Newton iterations, rejected points included, over about 2600 PSP103 devices, 2000 of them in the logic. The maximum step and the bridge's edge therefore move the CPU by at most 4 %: it is spent in the iterations at the edges, and the looser tolerances that would cut them made the comparator decide wrongly (tool notes, section 3) or stopped this deck (xtrtol 7, above). The start search was cut instead, from four trials of 24 periods to two trials of 8, because with the clock gated a trial period still costs about 30 s, and the supply power hardly depends on the last percent of amplitude: all five copies, whose one trial left a start residual of 0.049, gave 0.8633 to 0.8637 uW.
