@@ -140,9 +140,10 @@ set start_x1        = 0.284
 set start_x2        = 0.279
 set start_vrep      = 0.294
 * Two trials of 8 periods: the logic is evaluated at every time point even
-* with its clock gated, so a trial period costs about 30 s of CPU, and the
-* supply power moves little with the last percent of amplitude (the short
-* copies of the deck gave 0.865 uW after one trial with a residual of 0.049).
+* with its clock gated, so a trial period costs about 30 s of CPU. They
+* leave a start residual of about 0.06 at tt, so the figure is that of a
+* crystal some 6 % off the reset state's amplitude; the limit is 3.4 times
+* the figure of 0.873 uW (design run of 1fa01b9).
 set start_periods   = 8
 set start_trials    = 2
 .endc

@@ -81,7 +81,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 0a997a1 on 2026-12-21 from 09:32 to 10:06 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1993 s of wall time and 126.3 core-minutes on 8 cores). That run ended in SIGNOFF FAIL only because two open rows, tcxo_smoke_envelope and drain_trough, were met at every corner and signoff asks for such rows to leave `signoff/pending`. They were removed at 991cecd, whose run of `.ci/run` in a clean clone with an empty HOME (2026-12-21, 10:07 to 10:43 UTC) ended in SIGNOFF OPEN with exit 0 after 2071 s of wall time and 145.3 core-minutes. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 5b0c525 on 2026-12-21 from 13:19 to 13:51 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1854 s of wall time; 121.4 core-minutes on 8 cores, which two power runs shared). It ended in SIGNOFF OPEN with exit 0, with 9 of the 27 items of its spec check passed. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -94,7 +94,7 @@ The table gives each locked row with its figure at each corner. Every figure is 
 | dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | CI, each run to its end |
 | bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of 9ce5971 |
 | bit_density_mismatch | sigma at most 0.01 | not run (the operating-point check gives 0.062) | | | |
-| power | at most 3 uW | not measured: the bench stopped at 84.6 of its 264 main periods; a short copy gave 0.865 uW over 2 modulator clocks | not run (short copy 0.839 uW) | not run | design run of 01be869 and short copies of 5e5514f, design notes, section 10 |
+| power | at most 3 uW | 0.873 uW (727.5 nA, 60.2 nA of it the logic's), met, and within the stretch bar of 2 uW | not run (short copy 0.839 uW) | not run | design run of 1fa01b9 at tt, which ended, as did a copy at another step (0.8727 uW); four other runs stopped (design notes, section 10) |
 | whole_bit_density, whole_oscillation | 0.025, at least 0.95 | not measured, tcxo_short stopped at 1172 of 2087 periods | not run | not run | design run of cd0cbca |
 | whole_bit_density_typical, whole_oscillation_typical | 0.01, at least 0.9 | not run | | | |
 | frequency_error, model_agreement, logic and flow rows | | not built | | | |
@@ -105,10 +105,10 @@ The rows of the project's own in the CI set hold short runs of the same quantiti
 |---|---|---|---|---|
 | modulator_smoke_density (32 clocks, mu 0.75) | at most 0.01 | 0.030 | 0.012 | 0.041 |
 | dac_mismatch_sigma (20 operating points) | at most 0.01 | 0.062 | 0.056 | 0.074 |
-| tcxo_smoke_start | at most 0.002 | 0.0100 | 0.0121 | 0.0131 |
-| tcxo_smoke_envelope | at least -0.3 % | -0.213 % | +0.186 % | +0.183 % |
-| tcxo_smoke_density | at most 0.01 | 0.029 | 0.0096 | 0.056 |
-| drain_trough | at least 100 mV | 238 mV | 313 mV | 110 mV |
+| tcxo_smoke_start | at most 0.002 | 0.000091 | 0.0012 | 0.00010 |
+| tcxo_smoke_envelope | at least -0.3 % | -0.234 % | +0.153 % | +0.147 % |
+| tcxo_smoke_density | at most 0.01 | 0.029 | 0.0095 | 0.056 |
+| drain_trough | at least 100 mV | 237 mV | 312 mV | 107 mV |
 
 The bit-density rows miss because the DAC's Ia/Ib unit ratio lies about 1.2 % below the ratio of the bias cell's PTAT and VBE/R resistor currents, which the formula takes, and at a = 8 the density moves by about 2 for each unit of ratio error. The density corrected by the integrator's residue agreed with the plain count within 0.00003 over 256 clocks. The whole-circuit smoke bench gives the same density errors as the modulator smoke bench at tt and ss_cold, and 0.015 more at ff_hot, which is not traced. Its start is found with the modulator running, and at ff_hot the drain trough now clears 100 mV only because the running circuit settles at a lower amplitude (section 6).
 
@@ -121,19 +121,19 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | pierce_ac | ci | 3 | 0.8 min | the CI deck at tt, run again alone | 3 min |
 | ota_loop | ci | 3 | 0.15 min | the CI deck at tt, run again alone | 3 min |
 | bias_start | ci | 3 | 0.24 min | the CI deck at tt, run again alone | 3 min |
-| dc_step | ci | 3, and 3 for its fault | 8.6 min | CI at 0a997a1 (cpu_seconds of the deck) | 8 min |
-| modulator_smoke, 32 clocks | ci | 3 | 4.9 min | CI at 0a997a1 (cpu_seconds of the deck) | 5 min |
-| tcxo_smoke, 8 clocks, one start trial of 108 XO periods | ci | 3 | 13.6 min | CI at 0a997a1 (cpu_seconds of the deck) | 10 min |
+| dc_step | ci | 3, and 3 for its fault | 9.6 min | CI at 5b0c525 (cpu_seconds of the deck) | 8 min |
+| modulator_smoke, 32 clocks | ci | 3 | 5.1 min | CI at 5b0c525 (cpu_seconds of the deck) | 5 min |
+| tcxo_smoke, 8 clocks, one start trial of 108 XO periods | ci | 3 | 13.4 min | CI at 5b0c525 (cpu_seconds of the deck) | 10 min |
 | dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
 | modulator, 256 clocks | full | 9, and 20 mismatch samples | 41 min | design runs of 9ce5971 | 30 min |
 | tcxo_short, 2048 XO periods | full | 3 | about 2.3 hours (estimate: 3.4 s for each XO period and four start trials of 108 periods at 2.9 s) | the stopped design run of cd0cbca and the smoke run of c4feb14 | 150 min |
-| power, 16 modulator clocks | full | 1 | about 4 hours (estimate: 43 s for each XO period of the main transient, 12 min for each start trial) | the stopped design run of 01be869 (108 min to 84.6 of its 264 periods) | 60 min |
+| power, 16 modulator clocks | full | 1 | 177 min (about 38 s for each XO period of the main transient and about 5 min for each of two start trials of 8 periods) | design run of 1fa01b9, with five other runs sharing the machine | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed 128.5, 141.1, 126.3 and 145.3 core-minutes in its runs at f5e0f7f, 7379bbe, 0a997a1 and 991cecd, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is four times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, with the trtol of 1 that any XSPICE device imposes.
+`.ci/run` printed 128.5, 141.1, 126.3, 145.3 and 121.4 core-minutes in its runs at f5e0f7f, 7379bbe, 0a997a1, 991cecd and 5b0c525, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is three times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, at about 5 Newton iterations each, with the trtol of 1 that any XSPICE device imposes; neither a longer maximum step nor a slower clock edge cut it by more than 4 % (design notes, section 10).
 
 ## 6. Open problems
 
-The long transients stopped at free-running edges of a few fF, where the kit's PSP103 has no Newton limiting, and at the logic's clock edges, where ngspice backed up a step behind the time that the co-simulated logic had already reached. The slicer, the comparator, the integrator's switch logic and the C_L1 drivers now carry their wire loads and capacitors, and every bench puts a time point on each clock edge of the logic. dc_step ends at every corner, the modulator runs 256 clocks to their end, and the whole-circuit smoke bench runs without a backup of the logic. tcxo_short still stops in the comparator's latch after 1172 of its 2087 XO periods, and the power bench stops at the C_L1 gate drivers after 84.6 of its 264 main periods (design notes, sections 7 and 10).
+The long transients stopped at free-running edges of a few fF, where the kit's PSP103 has no Newton limiting, and at the logic's clock edges, where ngspice backed up a step behind the time that the co-simulated logic had already reached. The slicer, the comparator, the integrator's switch logic and the C_L1 drivers now carry their wire loads and capacitors, and every bench puts a time point on each clock edge of the logic. dc_step ends at every corner, the modulator runs 256 clocks to their end, and the whole-circuit smoke bench runs without a backup of the logic. tcxo_short still stops in the comparator's latch after 1172 of its 2087 XO periods. The power bench ran to its end in two of six runs at tt; of the other four, two stopped at comparator decisions, one where PH1 first falls and one as the slicer neared its threshold, although every message named the C_L1 gate node GAB (design notes, sections 7 and 10). A start trial of the whole-circuit bench stops reproducibly at a comparator decision, but the replay passes after any change, so a cure needs a count of stops over many decisions.
 
-The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 % (dac_mismatch without mismatch at tt, design run of 4fe6f26). Gate tunnelling on the diode-driven gate lines of the mirrors takes that current (design notes, section 9), and the DAC mismatch check in CI shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the integrator now works as in the modulator bench, once the co-simulated logic sends all its outputs in every transient. The whole circuit's start is found with the modulator running, which meets the start and envelope rows at tt, but the one trial of the smoke bench lands about 1.2 % off at ss_cold and ff_hot. With C_L1 switching the running circuit settles about 28 to 43 % below the reset state's crystal current within these runs. dc_step still misses 10 mV at every corner. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.
+The bit-density rows miss by about 0.023 to 0.027 at tt because the DAC's units fall short of the bias cell's resistor currents, Ia by 3.1 % and Ib by 1.8 % (dac_mismatch without mismatch at tt, design run of 4fe6f26). Gate tunnelling on the diode-driven gate lines of the mirrors takes that current (design notes, section 9), and the DAC mismatch check in CI shows a sigma of 0.056 to 0.074 from M11 and M13 of bias_npn, which set the Ib units. In the whole circuit the integrator now works as in the modulator bench, once the co-simulated logic sends all its outputs in every transient. The whole circuit's start is found with the modulator running, and with states found again by the search on the current deck the one trial of the smoke bench lands within 0.12 % at every corner; a start current 0.01 % away can take another first decision, so the states must be found again whenever the first decision moves (design notes, section 7). With C_L1 switching the running circuit settles about 28 to 43 % below the reset state's crystal current within these runs. dc_step still misses 10 mV at every corner. The model, the temperature logic with pulse swallowing, the OpenROAD flow, the layouts and the other planted faults are not built yet. `doc/design_review.rst` holds the review table and `doc/design-notes.md` the design failures with their causes and fixes.

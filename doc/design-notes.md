@@ -197,9 +197,9 @@ The table gives the start states at a motional current peak that tcxo_whole.spic
 | ss_cold | 126.750 nA | 0.377464 V | 0.40676 V | 0.403904 V | 0.424409 V | a trial at the zero of the lower branch through the searches' trials, growth 4.8e-7 per period |
 | ff_hot | 129.789 nA | 0.160776 V | 0.219877 V | 0.215608 V | 0.242441 V | fourth trial of a search from the first state, growth -4.1e-8 per period |
 
-**The held states had drifted.** In CI at 0a997a1 the one trial of tcxo_smoke landed 1.0, 1.21 and 1.31 % off at tt, ss_cold and ff_hot, always growing: from the states held then, copies of the deck of b426b02 grew by 4.0e-6, 4.9e-6 and 5.3e-6 per period (design runs of 2026-12-21). Those states were found before the logic's clock edges got their time points, and a copy of the tt deck without those time points had landed 0.030 % off (c4feb14). New searches on the deck of b426b02 gave the states in the table. The growth is not smooth in the start current: at tt, 109.354 nA grew by 3.6e-8 and 109.364 nA by -4.0e-6 per period, and at ss_cold the trials at 127.27, 127.56, 127.66, 127.70 and 127.97 nA grew by +2.2e-6, +0.92e-6, -2.26e-6, -2.46e-6 and -3.04e-6, a jump of about 3e-6 between 127.56 and 127.66 nA, as a different first decision switches C_L1 in clock 0. The held states are therefore written as the search prints them, and a change of the circuit or the deck that moves the first decision calls for a new search. In design runs of tcxo_smoke on 2026-12-21 with these states, its one trial landed 0.0091 % off at tt, 0.12 % at ss_cold and 0.010 % at ff_hot.
+**The held states had drifted.** In CI at 0a997a1 the one trial of tcxo_smoke landed 1.0, 1.21 and 1.31 % off at tt, ss_cold and ff_hot, always growing: from the states held then, copies of the deck of b426b02 grew by 4.0e-6, 4.9e-6 and 5.3e-6 per period (design runs of 2026-12-21). Those states were found before the logic's clock edges got their time points, and a copy of the tt deck without those time points had landed 0.030 % off (c4feb14). New searches on the deck of b426b02 gave the states in the table. The growth is not smooth in the start current: at tt, 109.354 nA grew by 3.6e-8 and 109.364 nA by -4.0e-6 per period, and at ss_cold the trials at 127.27, 127.56, 127.66, 127.70 and 127.97 nA grew by +2.2e-6, +0.92e-6, -2.26e-6, -2.46e-6 and -3.04e-6, a jump of about 3e-6 between 127.56 and 127.66 nA, as a different first decision switches C_L1 in clock 0. The held states are therefore written as the search prints them, and a change of the circuit or the deck that moves the first decision calls for a new search. In design runs of tcxo_smoke on 2026-12-21 with these states, and again in CI at 5b0c525, its one trial landed 0.0091 % off at tt, 0.12 % at ss_cold and 0.010 % at ff_hot.
 
-**A start trial stopped at a comparator decision.** The second trial of the tt search, from 109.482 nA, stopped at 2.58048 ms with 'timestep too small', 150 ns after the comparator clock rose in clock 4, the first clock whose decision falls from 1 to 0. It stops at the same time again from the same start state, so the case can be replayed in about 5 CPU-minutes. In the last accepted points LN has risen to 0.62 V, RSTB is falling through 0.81 V, QB has begun to rise and the steps are 4 to 20 ns. Right after the clock edge TAIL2 was kicked to -0.47 V through the gate of its 10 um tail device. Two copies of the replay, one with 50 fF in place of 10 fF on the set-reset latch's stack nodes SX, RX, QX and QBX and one with 50 fF in place of 5 fF on TAIL1 and TAIL2, each ran the trial to its end. That is one case each, and a change of the circuit moves a chaotic stop, so neither is shown to be a cure; the comparator is unchanged.
+**A start trial stopped at a comparator decision.** The second trial of the tt search, from 109.482 nA, stopped at 2.58048 ms with 'timestep too small', 150 ns after the comparator clock rose in clock 4, the first clock whose decision falls from 1 to 0. It stops at the same time again from the same start state, so the case can be replayed in about 5 CPU-minutes. In the last accepted points LN has risen to 0.62 V, RSTB is falling through 0.81 V, QB has begun to rise and the steps are 4 to 20 ns. Right after the clock edge TAIL2 was kicked to -0.47 V through the gate of its 10 um tail device. Two copies of the replay, one with 50 fF in place of 10 fF on the set-reset latch's stack nodes SX, RX, QX and QBX and one with 50 fF in place of 5 fF on TAIL1 and TAIL2, each ran the trial to its end. A third copy with an unchanged circuit and time points at 20 ns to 2 us after each comparator clock rise, from event bridges on dummy nets, ran through as well. Any change moves a chaotic stop, so the replay cannot tell a cure from a perturbation, and none of the three is shown to be a cure; the comparator and the benches are unchanged. A count of stops over some hundreds of decisions for each candidate is the test that would.
 
 **tcxo_short stops in the comparator's latch (open).** tcxo_short at tt (design run of cd0cbca) stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after the comparator clock rose. A copy of the deck that saved more nodes stopped at the same time. There DIN had fallen to 0.59 V against 1.22 V on DIP, LP and LN were still near 0 V, so the latch had only begun to regenerate, and the step had grown to 19.4 ns. TAIL2 dipped to -0.46 V right after the clock edge. The stop of 9ce5971 at 11.37 ms falls at the same phase of the modulator clock. The latch nodes LP and LN and the tail TAIL2 need their loads checked against this edge.
 
@@ -324,4 +324,9 @@ The committed deck costs about 43 s of CPU for each XO period of the main transi
 | 1 ns clock edge | 7885 | 2439 | 42210 | 1133 | 0.8637 |
 | tclk/50 and 1 ns clock edge | 6734 | 2517 | 39992 | 1060 | 0.8636 |
 
-In the committed copy an XO period of the running logic has about 258 accepted points: about 90 at the maximum step between the edges and about 170 at the two slicer edges, of which about 30 fall as O2 nears O3's threshold and 20 to 36 within 10 ns of the clock root's edge; 2138 of the steps are shorter than 100 ps. Each accepted point takes 5.2 Newton iterations, rejected points included, over about 2600 PSP103 devices, 2000 of them in the logic. The maximum step and the bridge's edge therefore move the CPU by at most 4 %: it is spent in the iterations at the edges, and the looser tolerances that would cut them made the comparator decide wrongly (tool notes, section 3) or stopped this deck (xtrtol 7, above). The start search was cut instead, from four trials of 24 periods to two trials of 8, because with the clock gated a trial period still costs about 30 s, and the supply power hardly depends on the last percent of amplitude: all five copies, whose one trial left a start residual of 0.049, gave 0.8633 to 0.8637 uW.
+In the committed copy an XO period of the running logic has about 258 accepted points: about 90 at the maximum step between the edges and about 170 at the two slicer edges, of which about 30 fall as O2 nears O3's threshold and 20 to 36 within 10 ns of the clock root's edge; 2138 of the steps are shorter than 100 ps. Each accepted point takes 5.2 Newton iterations, rejected points included, over about 2600 PSP103 devices, 2000 of them in the logic. The maximum step and the bridge's edge therefore move the CPU by at most 4 %: it is spent in the iterations at the edges, and the looser tolerances that would cut them made the comparator decide wrongly (tool notes, section 3) or stopped this deck (xtrtol 7, above). The start search was cut instead, from four trials of 24 periods to two trials of 8, because with the clock gated a trial period still costs about 30 s. At tt the two trials leave a start residual of 0.060 (the second, at 143.9 nA, decayed faster than the first), so the bench's figure is that of a crystal about 6 % off the reset state's amplitude; the 3 uW limit lies 3.4 times above it. How the power moves with that amplitude has not been measured.
+
+**Six runs side by side.** With the shorter start search (1fa01b9), the bench was run six times at once at tt, as committed and with maximum steps of tclk/97, /99, /101, /103 and /50 on branch commits, so that one stop would not end the attempt. The start search left a residual of 0.060 in each. Four of them stopped (doc/long-runs.md, section 3): one at the comparator decision of clock 4, 0.8 us after its clock rose, at the same time to 10 ns as run 3 of 01be869, which had another start search; one at the decision of clock 5; one at the slicer edge where PH1 first falls; and one as the slicer neared its threshold. Every message named the C_L1 switch's gate node GAB, which does not move at any of these times, so the name is no guide, as with the bias cell's npn13G2 in the other benches. Clock 4's decision is the first at mu 0.75 to fall from 1 to 0, and a start trial of tcxo_smoke stopped at the same decision (section 7), so the comparator's set-reset latch is the first suspect.
+
+**Two runs ended.** The bench as committed at 1fa01b9 (tclk/100) and its copy at tclk/97 on the branch commit a98bc34 ran all 264 main periods at tt on 2026-12-21, and gave 0.873031 and 0.872662 uW: 727.5 and 727.2 nA from 1.2 V, of which 60.2 nA was the logic's. The run of 1fa01b9 accepted 67489 time points and rejected 20405 with 353823 iterations, in 177 minutes of ngspice's analysis time, about 38 s for each XO period of the main transient with six runs sharing the machine; doc/long-runs.md, section 3, lists them. Both passed the comparator decisions of clocks 4 and 5 where two others stopped, so the stops are not fixed in the circuit; two of the six runs reached their end.
+

@@ -70,6 +70,9 @@ The short CI benches were run at their corners while designing. Their runs in CI
 | tcxo_smoke | as above, two trials from 156 nA | ff_hot | ended | start residual 11.0 %, rc_error -0.056, amp_ratio 0.9977, envelope +0.014 %, A1 85.4 mV, trough 96.5 mV | 22.4 min |
 | tcxo_smoke | e1d773f (the running-state search with the logic's clock-edge breakpoint, one trial) | ss_cold | ended | start residual 1.21 %, rc_error -0.0096, amp_ratio 1.0007, envelope +0.186 %, A1 66.5 mV, trough 313 mV | 17.2 min |
 | tcxo_smoke | e1d773f | ff_hot | ended | start residual 1.31 %, rc_error -0.056, amp_ratio 1.0008, envelope +0.183 %, A1 77.7 mV, trough 110 mV | 16.1 min |
+| tcxo_smoke | the tree of b426b02 with the new tt and ff_hot states (before 5b0c525) | tt | ended | start residual 0.0091 %, rc_error -0.029, envelope -0.234 %, A1 61.9 mV, trough 237 mV | 13.0 min |
+| tcxo_smoke | as above | ff_hot | ended | start residual 0.010 %, rc_error -0.056, envelope +0.147 %, A1 79.2 mV, trough 107 mV | 14.2 min |
+| tcxo_smoke | copy of b426b02's deck with the ss_cold state of 5b0c525 | ss_cold | ended | start residual 0.12 %, rc_error -0.0095, envelope +0.153 %, A1 67.3 mV, trough 312 mV | 15.9 min |
 
 The whole-circuit runs are listed last.
 
@@ -79,9 +82,17 @@ The whole-circuit runs are listed last.
 | tcxo_short | 9ce5971 | stopped at 11.37 ms, 372 of its 2087 XO periods, with 'timestep too small' right after the logic was backed up by 0.7 ns; the start search still used the tt guesses of dc_step | about 30 min |
 | tcxo_short | cd0cbca | stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after a comparator clock edge; 216156 accepted and 53417 rejected time points | 74 min |
 | power | 59e712d, d6b565d | stopped in the start search (30.4 us) and in the main transient (183.1 us); design notes, section 10 | 12.5 min, about 37 min |
-| power | 01be869 | stopped at 2.58093 ms, 84.6 of its 264 main periods, at xcore.xcl1.gab 1.4 us after a slicer edge; start residual 0.0118, 21327 points accepted and 6415 rejected, no power_uw | about 108 min |
+| power | 01be869 | stopped at 2.58093 ms, 84.6 of its 264 main periods, 0.8 us after the comparator clock rose in clock 4 (the message names xcore.xcl1.gab); start residual 0.0118, 21327 points accepted and 6415 rejected, no power_uw | about 108 min |
+| power | 7c3b42c (1fa01b9 with a maximum step of tclk/103) | stopped at 321.945 us, 0.11 us after the slicer edge where PH1 first falls; start residual 0.060, 2463 points accepted and 717 rejected | 14.7 min |
+| power | 985b686 (tclk/99) | stopped at 870.501 us, 0.64 us before a slicer edge in clock 1, as the slicer neared its threshold; 7154 accepted, 2164 rejected | 28 min |
+| power | f41eb5b (tclk/101) | stopped at 2.58092 ms, 0.81 us after the comparator clock rose in clock 4, as in 01be869; 21727 accepted, 6599 rejected | 65 min |
+| power | a00532f (tclk/50) | stopped at 3.07066 ms, 2.3 us after the comparator clock rose in clock 5; 21575 accepted, 7780 rejected | 71 min |
+| power | 1fa01b9 (as committed, tclk/100) | ended; power_uw 0.873031, current 727.526 nA, logic 60.214 nA, start residual 0.060; 67489 accepted, 20405 rejected | 177 min |
+| power | a98bc34 (tclk/97) | ended; power_uw 0.872662, current 727.218 nA, logic 60.211 nA, start residual 0.060; 67712 accepted, 20995 rejected | 178 min |
 
+
+The six power runs of 2026-12-21 ran side by side, each on one thread. The step variants are commits on the branches power-step97, power-step99, power-step101, power-step103 and power-step50, each 1fa01b9 with one line of the deck changed.
 
 ## 4. Open
 
-No long bench has run at ss_cold or ff_hot, and no full or whole run has been made. The bit-density rows miss at tt, tcxo_short has not reached its end, and the power bench stops.
+No long bench has run at ss_cold or ff_hot, and no full or whole run has been made. The bit-density rows miss at tt and tcxo_short has not reached its end. The power bench reached its end in two of six runs at tt (0.873 uW against 3 uW); the other four stopped, so a full run may need the bench more than once.
