@@ -134,7 +134,7 @@ The first circuit was reviewed as transistors, and the split of the benches into
      - Long transients stopped with 'timestep too small' at free-running edges, because the kit's PSP103 has no Newton limiting.
      - blocks every long row
      - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load, the slicer's starved rails and outputs and the comparator's set-reset nodes carry MIM capacitors, and the logic's outputs reach the switches as cell edges. A second cause was found: ngspice backed up steps behind the co-simulated logic's time at clock edges. Every bench puts a time point on each clock edge that the logic takes: the modulator bench from a dummy pulse source, the whole-circuit benches from a dummy bridge on the logic's clock, and the power bench from an event bridge that hands the slicer's edge to its clock root. Each long bench prints its rejected time points.
-     - dc_step at every corner in CI, and the 256-clock modulator runs at tt in ``doc/long-runs.md``. tcxo_short still stops in the comparator's latch and the power bench at the C_L1 gate drivers (pending).
+     - dc_step at every corner in CI, and the 256-clock modulator runs at tt in ``doc/long-runs.md``. tcxo_short still stops in the comparator's latch. The power bench ran to its end in two of six runs at tt (1fa01b9 and a step variant); the other four stopped at comparator decisions, at PH1's first fall and at a slicer edge (pending).
    * - 18
      - The plan assumed 1 to 3 us for a device evaluation, against 11 us measured, so a full sign-off was near 55 core-hours.
      - blocks CI and the full sign-off

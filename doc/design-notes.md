@@ -312,7 +312,7 @@ In run 2 the four start trials grew by -2.6e-5, 5.5e-6, 1.4e-5 and 4.8e-6 per pe
 | the line above at ss_cold | none; residual 0.53 (tt first guesses); 0.839 uW, 776.9 nA, logic 29.4 nA | 10154 | 3215 | 1725 |
 | the committed short copy with KLU | the operating point failed (NaN at the first time point) | 0 | 0 | none |
 
-The committed deck costs about 43 s of CPU for each XO period of the main transient (250 time points at about 5 iterations each) and about 30 s in the start trials, so a whole run takes about 4 hours. Run 3 of the bench stopped at the C_L1 switch's gate node 1.4 us after a slicer edge, like the xtrtol variants, which points at a free-running edge in the C_L1 gate drivers that the logic now drives at transistor level (open). The 0.865 uW of the short copy at tt is a transient figure over 2 modulator clocks, not the bench's 16.
+The committed deck costs about 43 s of CPU for each XO period of the main transient (250 time points at about 5 iterations each) and about 30 s in the start trials, so a whole run with four start trials of 24 periods takes about 4 hours. Run 3 of the bench stopped with a message that named the C_L1 switch's gate node, 1.4 us after a slicer edge, like the xtrtol variants; the runs below place that stop 0.8 us after the comparator clock rose in clock 4, and show that the node the message names is no guide. The 0.865 uW of the short copy at tt is a transient figure over 2 modulator clocks, not the bench's 16.
 
 **Where the CPU goes.** Five short copies of the deck of b426b02 at tt (one start trial of 8 periods, then 32 periods of main transient with the reset released at 5.25) were run side by side as design runs on 2026-12-21. The table gives ngspice's figures for the main transient.
 
