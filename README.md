@@ -127,7 +127,7 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | dac_mismatch, 20 operating points | ci | 1 for each corner | 0.9 min | design run of 4fe6f26 | 2 min |
 | modulator, 256 clocks | full | 9, and 20 mismatch samples | 41 min | design runs of 9ce5971 | 30 min |
 | tcxo_short, 2048 XO periods | full | 3 | about 2.3 hours (estimate: 3.4 s for each XO period and four start trials of 108 periods at 2.9 s) | the stopped design run of cd0cbca and the smoke run of c4feb14 | 150 min |
-| power, 16 modulator clocks | full | 1 | 177 min (about 38 s for each XO period of the main transient and about 5 min for each of two start trials of 8 periods) | design run of 1fa01b9, with five other runs sharing the machine | 60 min |
+| power, 16 modulator clocks | full | 1 | about 171 min (185 min of wall time at about 92 % of one core; about 37 s for each XO period of the main transient and about 5 min for each of two start trials of 8 periods) | design run of 1fa01b9, with five other runs sharing the machine | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
 `.ci/run` printed 128.5, 141.1, 126.3, 145.3 and 121.4 core-minutes in its runs at f5e0f7f, 7379bbe, 0a997a1, 991cecd and 5b0c525, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is three times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, at about 5 Newton iterations each, with the trtol of 1 that any XSPICE device imposes; neither a longer maximum step nor a slower clock edge cut it by more than 4 % (design notes, section 10).

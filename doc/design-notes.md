@@ -328,5 +328,5 @@ In the committed copy an XO period of the running logic has about 258 accepted p
 
 **Six runs side by side.** With the shorter start search (1fa01b9), the bench was run six times at once at tt, as committed and with maximum steps of tclk/97, /99, /101, /103 and /50 on branch commits, so that one stop would not end the attempt. The start search left a residual of 0.060 in each. Four of them stopped (doc/long-runs.md, section 3): one at the comparator decision of clock 4, 0.8 us after its clock rose, at the same time to 10 ns as run 3 of 01be869, which had another start search; one at the decision of clock 5; one at the slicer edge where PH1 first falls; and one as the slicer neared its threshold. Every message named the C_L1 switch's gate node GAB, which does not move at any of these times, so the name is no guide, as with the bias cell's npn13G2 in the other benches. Clock 4's decision is the first at mu 0.75 to fall from 1 to 0, and a start trial of tcxo_smoke stopped at the same decision (section 7), so the comparator's set-reset latch is the first suspect.
 
-**Two runs ended.** The bench as committed at 1fa01b9 (tclk/100) and its copy at tclk/97 on the branch commit a98bc34 ran all 264 main periods at tt on 2026-12-21, and gave 0.873031 and 0.872662 uW: 727.5 and 727.2 nA from 1.2 V, of which 60.2 nA was the logic's. The run of 1fa01b9 accepted 67489 time points and rejected 20405 with 353823 iterations, in 177 minutes of ngspice's analysis time, about 38 s for each XO period of the main transient with six runs sharing the machine; doc/long-runs.md, section 3, lists them. Both passed the comparator decisions of clocks 4 and 5 where two others stopped, so the stops are not fixed in the circuit; two of the six runs reached their end.
+**Two runs ended.** The bench as committed at 1fa01b9 (tclk/100) and its copy at tclk/97 on the branch commit a98bc34 ran all 264 main periods at tt on 2026-12-21, on the schematic, and gave 0.873031 and 0.872662 uW: 727.5 and 727.2 nA from 1.2 V, of which 60.2 nA was the logic's. The run of 1fa01b9 accepted 67489 time points and rejected 20405 with 353823 iterations, in 185 minutes of wall time at about 92 % of one core (about 171 CPU-minutes, about 37 s for each XO period of the main transient) with six runs sharing the machine; doc/long-runs.md, section 3, lists them. Both passed the comparator decisions of clocks 4 and 5 where two others stopped, so the stops are not fixed in the circuit; two of the six runs reached their end.
 

@@ -83,15 +83,15 @@ The whole-circuit runs are listed last.
 | tcxo_short | cd0cbca | stopped at 35.79 ms, 1172 of its 2087 XO periods, with 'timestep too small' and no backup of the logic, 57 ns after a comparator clock edge; 216156 accepted and 53417 rejected time points | 74 min |
 | power | 59e712d, d6b565d | stopped in the start search (30.4 us) and in the main transient (183.1 us); design notes, section 10 | 12.5 min, about 37 min |
 | power | 01be869 | stopped at 2.58093 ms, 84.6 of its 264 main periods, 0.8 us after the comparator clock rose in clock 4 (the message names xcore.xcl1.gab); start residual 0.0118, 21327 points accepted and 6415 rejected, no power_uw | about 108 min |
-| power | 7c3b42c (1fa01b9 with a maximum step of tclk/103) | stopped at 321.945 us, 0.11 us after the slicer edge where PH1 first falls; start residual 0.060, 2463 points accepted and 717 rejected | 14.7 min |
-| power | 985b686 (tclk/99) | stopped at 870.501 us, 0.64 us before a slicer edge in clock 1, as the slicer neared its threshold; 7154 accepted, 2164 rejected | 28 min |
-| power | f41eb5b (tclk/101) | stopped at 2.58092 ms, 0.81 us after the comparator clock rose in clock 4, as in 01be869; 21727 accepted, 6599 rejected | 65 min |
-| power | a00532f (tclk/50) | stopped at 3.07066 ms, 2.3 us after the comparator clock rose in clock 5; 21575 accepted, 7780 rejected | 71 min |
-| power | 1fa01b9 (as committed, tclk/100) | ended; power_uw 0.873031, current 727.526 nA, logic 60.214 nA, start residual 0.060; 67489 accepted, 20405 rejected | 177 min |
-| power | a98bc34 (tclk/97) | ended; power_uw 0.872662, current 727.218 nA, logic 60.211 nA, start residual 0.060; 67712 accepted, 20995 rejected | 178 min |
+| power | 7c3b42c (1fa01b9 with a maximum step of tclk/103) | stopped at 321.945 us, 0.11 us after the slicer edge where PH1 first falls; start residual 0.060, 2463 points accepted and 717 rejected | about 13.5 min (14.7 min wall) |
+| power | 985b686 (tclk/99) | stopped at 870.501 us, 0.64 us before a slicer edge in clock 1, as the slicer neared its threshold; 7154 accepted, 2164 rejected | about 26 min (28 min wall) |
+| power | f41eb5b (tclk/101) | stopped at 2.58092 ms, 0.81 us after the comparator clock rose in clock 4, as in 01be869; 21727 accepted, 6599 rejected | about 60 min (65 min wall) |
+| power | a00532f (tclk/50) | stopped at 3.07066 ms, 2.3 us after the comparator clock rose in clock 5; 21575 accepted, 7780 rejected | about 65 min (71 min wall) |
+| power | 1fa01b9 (as committed, tclk/100) | ended; power_uw 0.873031, current 727.526 nA, logic 60.214 nA, start residual 0.060; 67489 accepted, 20405 rejected | about 171 min (185 min wall) |
+| power | a98bc34 (tclk/97) | ended; power_uw 0.872662, current 727.218 nA, logic 60.211 nA, start residual 0.060; 67712 accepted, 20995 rejected | about 172 min (186 min wall) |
 
 
-The six power runs of 2026-12-21 ran side by side, each on one thread. The step variants are commits on the branches power-step97, power-step99, power-step101, power-step103 and power-step50, each 1fa01b9 with one line of the deck changed.
+The six power runs of 2026-12-21 ran side by side, each on one thread, at about 92 % of one core by ps; their CPU is estimated from their wall time that way, because ngspice's own 'Transient analysis time' read more than the wall time in two of the stopped runs. The step variants are commits on the branches power-step97, power-step99, power-step101, power-step103 and power-step50, each 1fa01b9 with one line of the deck changed.
 
 ## 4. Open
 
