@@ -175,6 +175,11 @@ The first circuit was reviewed as transistors, and the split of the benches into
      - blocks progress
      - Six steps, each with at most one long run.
      - Each step's landing.
+   * - 26
+     - Three rows that recorded runs miss read as not run, and the Pierce figures named no load on X1 and X2.
+     - misleads users
+     - Written as not met; the pins' load stated.
+     - README section 4.
 
 3. Cost of the benches
 ======================

@@ -81,7 +81,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, prints `signof
 
 ## 4. Results
 
-The table gives each locked row with its figure at each corner. Every figure is from the schematic. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 5b0c525 on 2026-12-21 from 13:19 to 13:51 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1854 s of wall time; 121.4 core-minutes on 8 cores, which two power runs shared). It ended in SIGNOFF OPEN with exit 0, with 9 of the 27 items of its spec check passed. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
+The table gives each locked row with its figure at each corner. Every figure is from the schematic. rneg_state0, rneg_state1 and pulling_span are for the crystal model alone, with no pad, package or board capacitance on X1 and X2: pierce_ac puts only the crystal's C0 of 1.2 pF across the two pins. Capacitance from either pin to ground lowers rneg_state1, whose margin is smallest at ss_cold. Figures marked CI come from the run of `.ci/run` in a clean clone with an empty HOME at commit 5b0c525 on 2026-12-21 from 13:19 to 13:51 UTC (`signoff run signoff/elmtick.toml`, the ci set, 1854 s of wall time; 121.4 core-minutes on 8 cores, which two power runs shared). It ended in SIGNOFF OPEN with exit 0, with 9 of the 27 items of its spec check passed. The others come from the design runs that `doc/long-runs.md` and `doc/design-notes.md` list, each named there by its commit. A row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -93,10 +93,12 @@ The table gives each locked row with its figure at each corner. Every figure is 
 | bias_startup (worse of 1 ms and 1 s ramps) | at most 2 % | 0.026 | 0.012 | 0.028 | CI |
 | dc_step (adjacent / settled) | at most 10 mV | 11.0 / 4.8 mV | 14.1 / 3.8 mV | 28.0 / 29.9 mV | CI, each run to its end |
 | bit_density | at most 0.01 | +0.027 (mu 0.25), -0.023 (0.5), -0.023 (0.75) | not run | not run | 256-clock design runs of 9ce5971 |
-| bit_density_mismatch | sigma at most 0.01 | not run (the operating-point check gives 0.062) | | | |
+| bit_density_mismatch | sigma at most 0.01 at mu 0.75 | not met: 0.062 | not met: 0.056 | not met: 0.074 | the DAC mismatch check (20 operating points at the a = 8 code) in CI; the 20 samples of the 256-clock modulator have not been run |
 | power | at most 3 uW | 0.873 uW (727.5 nA, 60.2 nA of it the logic's), met, and within the stretch bar of 2 uW | not run (short copy 0.839 uW) | not run | design run of 1fa01b9 at tt, which ended, as did a copy at another step (0.8727 uW); four other runs stopped (design notes, section 10) |
-| whole_bit_density, whole_oscillation | 0.025, at least 0.95 | not measured, tcxo_short stopped at 1172 of 2087 periods | not run | not run | design run of cd0cbca |
-| whole_bit_density_typical, whole_oscillation_typical | 0.01, at least 0.9 | not run | | | |
+| whole_bit_density | at most 0.025 | not met: 0.029 | 0.0095 | not met: 0.056 | tcxo_smoke_density (8 clocks) in CI; tcxo_short has not run to its end at any corner: the design run of cd0cbca at tt stopped at 1172 of 2087 periods |
+| whole_oscillation | at least 0.95 | not measured, tcxo_short stopped at 1172 of 2087 periods | not run | not run | design run of cd0cbca |
+| whole_bit_density_typical | at most 0.01 | not met: +0.027 (mu 0.25), -0.023 (0.5) and -0.023 (0.75) in the modulator, 0.029 in tcxo_smoke_density | | | 256-clock modulator design runs of 9ce5971 and tcxo_smoke_density in CI; tcxo_long has not been run |
+| whole_oscillation_typical | at least 0.9 | not run, tcxo_long has not been run | | | |
 | frequency_error, model_agreement, logic and flow rows | | not built | | | |
 
 The rows of the project's own in the CI set hold short runs of the same quantities. Their figures at each corner are given below, from the same CI run.
