@@ -136,7 +136,7 @@ The first circuit was reviewed as transistors, and the split of the benches into
      - Every fast node of the slicer chain, the comparator, the integrator's switch logic and the C_L1 drivers carries its estimated wire load, the slicer's starved rails and outputs and the comparator's set-reset nodes carry MIM capacitors, and the logic's outputs reach the switches as cell edges. A second cause was found: ngspice backed up steps behind the co-simulated logic's time at clock edges. Every bench puts a time point on each clock edge that the logic takes: the modulator bench from a dummy pulse source, the whole-circuit benches from a dummy bridge on the logic's clock, and the power bench from an event bridge that hands the slicer's edge to its clock root. Each long bench prints its rejected time points.
      - dc_step at every corner in CI, and the 256-clock modulator runs at tt in ``doc/long-runs.md``. tcxo_short still stops in the comparator's latch. The power bench ran to its end in two of six runs at tt (1fa01b9 and a step variant); the other four stopped at comparator decisions, at PH1's first fall and at a slicer edge (pending).
    * - 18
-     - The plan assumed 1 to 3 us for a device evaluation, against 11 us measured, so a full sign-off was near 55 core-hours.
+     - The first bench budgets assumed 1 to 3 us for a device evaluation, against 11 us measured, so a full sign-off was near 55 core-hours.
      - blocks CI and the full sign-off
      - Three bench sets (ci, full, whole), the DAC's switch decode moved into the logic, bridges in place of buffer cells, two fewer logic edges per modulator clock, and the modulator-only tolerances.
      - The CPU total that ``.ci/run`` prints, and the README's bench table.
@@ -171,10 +171,10 @@ The first circuit was reviewed as transistors, and the split of the benches into
      - tcxo_smoke starts within 0.2 %, holds the envelope's change over its second half to -0.3 %, and reports the residue-corrected density. Its start is found with the modulator running and C_L1 switching, because the running circuit settles below the reset state's amplitude.
      - tcxo_smoke_start, tcxo_smoke_envelope and tcxo_smoke_density at every corner in CI.
    * - 25
-     - The work orders were each too large for one step.
+     - The remaining blocks and benches, with runs of hours each, were too much for one build step.
      - blocks progress
-     - Six steps, each with at most one long run.
-     - Each step's landing.
+     - They are built in six steps, each with at most one long run.
+     - CI at the end of each step.
    * - 26
      - Three rows that recorded runs miss read as not run, and the Pierce figures named no load on X1 and X2.
      - misleads users

@@ -116,7 +116,7 @@ The bit-density rows miss because the DAC's Ia/Ib unit ratio lies about 1.2 % be
 
 ## 5. Cost of the benches
 
-Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its devices times its Newton iterations times its time points. The table gives the CPU of one run of each bench at tt from a named run, against the target of each run in the plan. The design runs were made while other simulations shared the machine, so their CPU may read a little high.
+Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its devices times its Newton iterations times its time points. The table gives the CPU of one run of each bench at tt from a named run, against each bench's CPU target. The design runs were made while other simulations shared the machine, so their CPU may read a little high.
 
 | Bench | Set | Runs | CPU of one run at tt | Run | Target |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ Each evaluation of the kit's PSP103 costs about 11 us here, so a bench costs its
 | power, 16 modulator clocks | full | 1 | about 171 min (185 min of wall time at about 92 % of one core; about 37 s for each XO period of the main transient and about 5 min for each of two start trials of 8 periods) | design run of 1fa01b9, with five other runs sharing the machine | 60 min |
 | tcxo_long, 4096 XO periods | whole | 1 | about 4.3 hours (estimate, as tcxo_short) | not run | 270 min |
 
-`.ci/run` printed 128.5, 141.1, 126.3, 145.3 and 121.4 core-minutes in its runs at f5e0f7f, 7379bbe, 0a997a1, 991cecd and 5b0c525, build, tests and faults included, against its budget of 200. The modulator levers of the plan are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is three times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, at about 5 Newton iterations each, with the trtol of 1 that any XSPICE device imposes; neither a longer maximum step nor a slower clock edge cut it by more than 4 % (design notes, section 10).
+`.ci/run` printed 128.5, 141.1, 126.3, 145.3 and 121.4 core-minutes in its runs at f5e0f7f, 7379bbe, 0a997a1, 991cecd and 5b0c525, build, tests and faults included, against its budget of 200. The modulator's CPU levers are in place: no buffer cell on the logic's outputs, the DAC's switch decode in the logic, two fewer logic edges per modulator clock and the modulator-only tolerances. They took a modulator clock from 20 to 21 s to about 6.5 s of CPU in a quiet 16-clock run, and to 9.5 s in the 256-clock runs, which shared the machine with up to ten other simulations. The whole-circuit benches are still above their targets, mostly because of the oscillator's own cost and the start search. The power bench is three times its target, because its 2000 logic transistors are evaluated at each of about 250 time points of every XO period, at about 5 Newton iterations each, with the trtol of 1 that any XSPICE device imposes; neither a longer maximum step nor a slower clock edge cut it by more than 4 % (design notes, section 10).
 
 ## 6. Open problems
 
